@@ -1,0 +1,39 @@
+stab: the core loop kicked by a small current step into vp, and Tian's return ratio at the vpd/vp break
+.include ../cells/cuarta.spice
+.include fixture.spice
+XCORE VDD 0 VREF vp vpd vn vc vsk cuarta_core
+XSTART VDD 0 en_buf vp cuarta_startup
+XTRIM VDD 0 vp vpt vnt TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE iout cuarta_trim
+XPD VDD 0 EN en_buf enb_buf vp vpt vn vc vsk vnt VREF iout IREF cuarta_pd
+.param vdd=1.8 code=16 rng=1 kick=20n
+
+* loop break: voltage probe in series, current probe into the break node
+VPROBE vpd vp DC 0 AC 0
+IPROBE 0 vp DC 0 AC 0
+
+* kick: a step of current out of vp at 40 us
+IKICK vp 0 PWL(0 0 40u 0 40.01u {kick})
+
+.nodeset v(vp)={vdd-0.85} v(vn)=0.9 v(vc)=1.1 v(VREF)=1.05 v(en_buf)={vdd}
+
+.control
+tran 10n 80u 0 10n
+meas tran vref_end avg v(VREF) from=38u to=40u
+meas tran iref_end avg i(VIREF) from=38u to=40u
+meas tran idd_end avg i(VSUP) from=38u to=40u
+echo cuarta vref $&vref_end iref $&iref_end idd $&idd_end
+linearize v(vp)
+wrdata stab_kick.txt v(vp)
+
+* Tian: voltage injection, then current injection, from an .op checked against the transient
+op
+echo cuarta op_vref $&v(VREF)
+alter VPROBE ac = 1
+alter IPROBE ac = 0
+ac dec 10 1 100meg
+wrdata stab_tian_v.txt v(vpd) i(VPROBE)
+alter VPROBE ac = 0
+alter IPROBE ac = 1
+ac dec 10 1 100meg
+wrdata stab_tian_i.txt v(vpd) i(VPROBE)
+.endc

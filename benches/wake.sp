@@ -1,0 +1,19 @@
+wake: EN steps high at 2 us, VREF and IREF waveforms for their settling times, both ranges
+.include ../cells/cuarta.spice
+.include fixture.spice
+Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE VREF IREF cuarta
+.param vdd=1.8 code=16
+
+.control
+foreach range 0 1
+  alterparam rng = $range
+  reset
+  tran 10n 60u 0 10n
+  meas tran vref_end avg v(VREF) from=58u to=60u
+  meas tran iref_end avg i(VIREF) from=58u to=60u
+  meas tran idd_end avg i(VSUP) from=58u to=60u
+  echo cuarta range $range vref $&vref_end iref $&iref_end idd $&idd_end
+  linearize v(VREF) i(VIREF)
+  wrdata wake_$range.txt v(VREF) i(VIREF)
+end
+.endc

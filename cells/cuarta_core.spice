@@ -1,0 +1,116 @@
+* cuarta_core: opamp-less bandgap core with merged load and VREF follower
+
+* res_high_po unit segment, W 1 um L 32 um, about 10.7 kohm
+.subckt cuarta_core_r1 a b vss
+XR a b vss sky130_fd_pr__res_high_po w=1 l=32
+.ends
+
+.subckt cuarta_core_r4 a b vss
+X1 a n1 vss cuarta_core_r1
+X2 n1 n2 vss cuarta_core_r1
+X3 n2 n3 vss cuarta_core_r1
+X4 n3 b vss cuarta_core_r1
+.ends
+
+.subckt cuarta_core_r16 a b vss
+X1 a n1 vss cuarta_core_r4
+X2 n1 n2 vss cuarta_core_r4
+X3 n2 n3 vss cuarta_core_r4
+X4 n3 b vss cuarta_core_r4
+.ends
+
+* self-cascode PMOS unit, carries s*I
+* three stacked devices give about 750 V of early voltage, against about 400 V for a pair
+.subckt cuarta_core_pu d g s
+XA m1 g s s sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB m2 g m1 s sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XC d g m2 s sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+.ends
+
+.subckt cuarta_core VDD VSS VREF vp vpd vn vc vsk
+
+* branch a: two units into Q1
+XPA1 a vp VDD cuarta_core_pu
+XPA2 a vp VDD cuarta_core_pu
+XQ1 VSS VSS a sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* branch b: two units into R1 (6 units) and Q2 (eight units)
+XPB1 b vp VDD cuarta_core_pu
+XPB2 b vp VDD cuarta_core_pu
+XR1A b r1m VSS cuarta_core_r4
+XR1B r1m r1n VSS cuarta_core_r1
+XR1C r1n e2 VSS cuarta_core_r1
+XQ2A VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2B VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2C VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2D VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2E VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2F VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2G VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2H VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* string a: R2 (64 units) to x, R3 (22 units) to ground
+XR2A1 a a1 VSS cuarta_core_r16
+XR2A2 a1 a2 VSS cuarta_core_r16
+XR2A3 a2 a3 VSS cuarta_core_r16
+XR2A4 a3 x VSS cuarta_core_r16
+XR3A1 x a4 VSS cuarta_core_r16
+XR3A2 a4 a5 VSS cuarta_core_r4
+XR3A3 a5 a6 VSS cuarta_core_r1
+XR3A4 a6 VSS VSS cuarta_core_r1
+
+* string b, the same
+XR2B1 b b1 VSS cuarta_core_r16
+XR2B2 b1 b2 VSS cuarta_core_r16
+XR2B3 b2 b3 VSS cuarta_core_r16
+XR2B4 b3 y VSS cuarta_core_r16
+XR3B1 y b4 VSS cuarta_core_r16
+XR3B2 b4 b5 VSS cuarta_core_r4
+XR3B3 b5 b6 VSS cuarta_core_r1
+XR3B4 b6 VSS VSS cuarta_core_r1
+
+* tap copies: s*I into x through MN1, MP_y's s*I into y through MN2
+* MN1 and MN2 are 300 um2 each for an offset near 0.2 mV, and their cascodes hold both drains at one voltage
+XPX vn vp VDD cuarta_core_pu
+XMC1 vn vc d1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN1 d1 vn x VSS sky130_fd_pr__nfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPY vpd vpd VDD cuarta_core_pu
+XMC2 vpd vc d2 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN2 d2 vn y VSS sky130_fd_pr__nfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* VREF readout: follower MN3 holds xr at x, m*I (four units) through R4 (25 units)
+XMC3 VDD vc d3 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN3 d3 vn xr VSS sky130_fd_pr__nfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPR1 VREF vp VDD cuarta_core_pu
+XPR2 VREF vp VDD cuarta_core_pu
+XPR3 VREF vp VDD cuarta_core_pu
+XPR4 VREF vp VDD cuarta_core_pu
+XR4A VREF r4a VSS cuarta_core_r16
+XR4B r4a r4b VSS cuarta_core_r4
+XR4C r4b r4c VSS cuarta_core_r4
+XR4D r4c xr VSS cuarta_core_r1
+
+* cascode bias: vc is one cascode VGS above an lvt diode, so MN1 to MN3 keep about 0.45 V
+XPC vc vp VDD cuarta_core_pu
+XNCB vc vc vcl VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNCL vcl vcl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sink for m*I plus MN3's s*I, ratio 5 to its reference
+XPS vsk vp VDD cuarta_core_pu
+XNSR vsk vsk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNS1 xr vsk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNS2 xr vsk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNS3 xr vsk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNS4 xr vsk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNS5 xr vsk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* estimated wire loads
+CWVP vp VSS 30f
+CWVN vn VSS 20f
+CWVC vc VSS 20f
+CWA a VSS 15f
+CWB b VSS 15f
+CWX x VSS 15f
+CWY y VSS 15f
+CWXR xr VSS 15f
+.ends

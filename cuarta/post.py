@@ -1,0 +1,189 @@
+"""Figures of the deck benches, from the lines and waveforms that each deck leaves in its run folder."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cuarta import measure
+
+VREF_WINDOW = (0.8, 1.2)
+IQ_WINDOW = (4e-6, 40e-6)
+NOMINAL = {0: 1e-6, 1: 4e-6}
+EN_EDGE = 2e-6
+PSRR_FREQUENCY = 1e3
+PSRR_WINDOW = (1.05e-3, 4.05e-3)
+
+
+def records(text):
+    """The deck's own 'cuarta key value ...' lines, each as a dict of strings."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "cuarta":
+            continue
+        if len(words) % 2 == 0:
+            raise ValueError(f"odd record line: {line!r}")
+        found.append(dict(zip(words[1::2], words[2::2])))
+    if not found:
+        raise ValueError("the deck printed no record lines")
+    return found
+
+
+def number(record, key):
+    if key not in record:
+        raise ValueError(f"record {record} has no {key}")
+    value = float(record[key])
+    if not math.isfinite(value):
+        raise ValueError(f"{key} is {record[key]}")
+    return value
+
+
+def working(record):
+    """VREF in its window and the supply current, less IREF, in the core's band."""
+    vref = number(record, "vref")
+    supply = -number(record, "idd")
+    delivered = number(record, "iref") if "iref" in record else 0.0
+    return VREF_WINDOW[0] <= vref <= VREF_WINDOW[1] and IQ_WINDOW[0] <= supply - delivered <= IQ_WINDOW[1]
+
+
+def waveform(path, columns):
+    """Columns of an ngspice wrdata file: time, then each vector's values."""
+    if not Path(path).exists():
+        raise ValueError(f"no waveform file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] < 2 * columns:
+        raise ValueError(f"{path} holds {data.shape}, not {columns} vectors")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def tone(time, signal, frequency, window):
+    """Amplitude of one frequency over a whole number of periods, after a straight line is taken out."""
+    start, stop = window
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {window} lies outside the record {time[0]}..{time[-1]}")
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise ValueError(f"window {window} is not a whole number of periods")
+    grid = np.linspace(start, stop, 64 * round(periods), endpoint=False)
+    values = np.interp(grid, time, signal)
+    values = values - np.polyval(np.polyfit(grid - start, values, 1), grid - start)
+    phase = np.exp(-2j * np.pi * frequency * grid)
+    return 2 * abs(np.mean(values * phase))
+
+
+def return_ratio(voltage_run, current_run):
+    """Tian's return ratio from the voltage-injection and current-injection runs at the break.
+
+    Each run gives the node voltage v on the driven side and the current i through the series probe.
+    """
+    v1, i1 = voltage_run
+    v2, i2 = current_run
+    return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+
+
+def complex_columns(path):
+    """Frequency and complex vectors of an ngspice wrdata file of an AC run."""
+    if not Path(path).exists():
+        raise ValueError(f"no AC file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] % 3 or data.shape[0] < 3:
+        raise ValueError(f"{path} has {data.shape}, not AC columns")
+    frequency = data[:, 0]
+    return frequency, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(data.shape[1] // 3)]
+
+
+def func(folder, text):
+    rows = records(text)
+    if len(rows) != 2 or not all(map(working, rows)):
+        return ["func: not in working state"]
+    errors = [measure.error_pct([number(row, "iref")], NOMINAL[int(row["range"])]) for row in rows]
+    return [f"vref_v = {number(row, 'vref'):.6g}" for row in rows] + [f"iref_err_pct = {max(errors):.6g}"]
+
+
+def vtc(folder, text):
+    rows = records(text)
+    if len(rows) < 2 or not all(map(working, rows)):
+        return ["vtc: not in working state"]
+    temperatures = [number(row, "temp") for row in rows]
+    values = [number(row, "vref") for row in rows]
+    lines = [f"point: {t:g} C vref {v:.6f} V" for t, v in zip(temperatures, values)]
+    return lines + [f"vref_tc_ppm = {measure.box_tc_ppm(temperatures, values):.6g}"]
+
+
+def psrr(folder, text):
+    rows = records(text)
+    if len(rows) != 1 or not working(rows[0]):
+        return ["psrr: not in working state"]
+    time, (supply, vref) = waveform(folder / "psrr_wave.txt", 2)
+    ripple = tone(time, supply, PSRR_FREQUENCY, PSRR_WINDOW)
+    response = tone(time, vref, PSRR_FREQUENCY, PSRR_WINDOW)
+    if ripple <= 0 or response <= 0:
+        raise ValueError("no ripple found")
+    return [f"psrr_1k_db = {20 * math.log10(ripple / response):.6g}"]
+
+
+def wake(folder, text):
+    rows = records(text)
+    if len(rows) != 2 or not all(map(working, rows)):
+        return ["wake: not in working state"]
+    lines = []
+    for row in rows:
+        time, (vref, iref) = waveform(folder / f"wake_{row['range']}.txt", 2)
+        lines.append(f"t_vref_us = {measure.settle_time(time, vref, EN_EDGE, 0.01) * 1e6:.6g}")
+        lines.append(f"t_iref_us = {measure.settle_time(time, iref, EN_EDGE, 0.02) * 1e6:.6g}")
+    return lines
+
+
+def idd(folder, text):
+    rows = records(text)
+    if len(rows) != 2 or not working({**rows[0], "idd": str(-number(rows[0], "idd"))}):
+        return ["idd: not in working state"]
+    active = number(rows[0], "idd") - number(rows[0], "iref")
+    down = number(rows[1], "idd")
+    return [f"iq_active_ua = {abs(active) * 1e6:.6g}", f"i_pd_na = {abs(down) * 1e9:.6g}"]
+
+
+def start(folder, text):
+    rows = records(text)
+    if not rows or rows[0].get("case") != "en_step" or not working(rows[0]):
+        return ["start: not in working state"]
+    return [f"point: {row['case']} vref {number(row, 'vref'):.6f} V" for row in rows] + [
+        f"vref_v = {number(row, 'vref'):.6g}" for row in rows]
+
+
+def stab(folder, text):
+    rows = records(text)
+    if len(rows) != 2 or not working(rows[0]):
+        return ["stab: not in working state"]
+    if not VREF_WINDOW[0] <= number(rows[1], "op_vref") <= VREF_WINDOW[1]:
+        return ["stab: the operating point for the return ratio is not the working state"]
+    frequency, (v1, i1) = complex_columns(folder / "stab_tian_v.txt")
+    other, (v2, i2) = complex_columns(folder / "stab_tian_i.txt")
+    if len(other) != len(frequency) or not np.allclose(other, frequency):
+        raise ValueError("the two AC runs have different frequencies")
+    ratio = return_ratio((v1, i1), (v2, i2))
+    lines = [f"point: return ratio {abs(ratio[0]):.4f} at {frequency[0]:g} Hz, peak {np.max(np.abs(ratio)):.4f}"]
+    lines += [f"point: unity crossing near {f:.4g} Hz" for f in frequency[1:][np.diff(np.sign(np.abs(ratio) - 1)) != 0]]
+    if abs(ratio[0]) >= 1 or ratio[0].real >= 1:
+        return lines + ["stab: the DC return ratio reaches 1"]
+    time, (vp,) = waveform(folder / "stab_kick.txt", 1)
+    return lines + [f"ring_pct = {measure.ring_pct(time, vp, 40e-6):.6g}"]
+
+
+BENCHES = {"func": func, "vtc": vtc, "psrr": psrr, "wake": wake, "idd": idd, "start": start, "stab": stab}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m cuarta.post {{{','.join(BENCHES)}}}")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    text = (folder / "run.log").read_text(errors="replace")
+    for line in BENCHES[argv[1]](folder, text):
+        print(line)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,42 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from ngspice runs
+of the schematic, named in each entry.
+
+Mirror PMOS out of headroom
+---------------------------
+
+The first mirror unit was a plain ``pfet_01v8``. A diode-connected one needed 1.0 to 1.2 V of VSG at
+0.65 uA at ss and 0 C (operating point, ss models, by hand), which left nothing for the 0.72 V of node a at
+1.62 V. The cause is the high threshold of the long-channel 1.8 V PMOS. The units are now
+``pfet_01v8_lvt``, which need 0.82 V (tt) to 0.93 V (ss, 0 C) as a self-cascode pair.
+
+Supply rejection through MN2's drain
+------------------------------------
+
+With MN1 and MN2 as plain self-cascode pairs, VREF's rejection at 1 kHz was 22 to 25 dB (AC on VDD from a
+nodeset operating point of the core alone, tt, ss and ff, by hand). MN2's drain sits on vp, which follows
+VDD one to one, while MN1's drain sits on vn. The NMOS pair's early voltage of about 30 V turned the
+ripple into a tap offset of about 1.1 mV/V. Each of MN1 to MN3 now sits under an NMOS cascode whose gate
+vc is one cascode VGS above an lvt diode, so both drains rest near 0.45 to 0.5 V. The same run then gave
+33 to 35 dB. The rest comes from the x copy against MP_y: the copy's drain follows vn while MP_y is a
+diode, and the self-cascode unit's early voltage is about 400 V at tt and 380 V at ss where the plan asks
+for 500 V. The psrr row stays open until the copies are improved.
+
+VREF temperature coefficient of the first ratios
+------------------------------------------------
+
+The first resistor strings (R1 5, R2 57, R3 17, R4 21 units of W 1 L 40) followed the plan's hand values
+and gave 89 to 94 ppm/C on VREF and 84 to 91 ppm/C on I (DC temperature sweep of the core alone, tt, ss
+and ff, by hand). The hand values assume no curvature and no head resistance, and VREF rose with
+temperature. R3/R1 sets VREF's PTAT subtraction, so it was raised from 3.4 to 3.67. The strings are now R1
+6, R2 64, R3 22 and R4 25 units of W 1 L 32, which gave 9 to 13 ppm/C on VREF and 49 to 56 ppm/C on I in
+the same sweep, with I at 1.39 uA (tt).
+
+EN shorted to the buffered enable
+---------------------------------
+
+The first macro named its buffered enable ``en`` beside the pin ``EN``. ngspice folds node names to lower
+case, so the two were one net and the fixture's buffer fought the power-down block's inverter, leaving EN
+at 0.57 V and the core off. The nets are now ``en_buf`` and ``enb_buf``.
