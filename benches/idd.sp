@@ -13,6 +13,6 @@ meas tran idd_on avg i(VIDD) from=45u to=50u
 meas tran vref_off avg v(VREF) from=140u to=150u
 meas tran iref_off avg i(VIREF) from=140u to=150u
 meas tran idd_off avg i(VIDD) from=140u to=150u
-echo cuarta on vref $&vref_on iref $&iref_on idd $&idd_on
-echo cuarta off vref $&vref_off iref $&iref_off idd $&idd_off
+echo cuarta state on vref $&vref_on iref $&iref_on idd $&idd_on
+echo cuarta state off vref $&vref_off iref $&iref_off idd $&idd_off
 .endc

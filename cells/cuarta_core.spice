@@ -20,23 +20,28 @@ X4 n3 b vss cuarta_core_r4
 .ends
 
 * self-cascode PMOS unit, carries s*I
-* three stacked devices give about 750 V of early voltage, against about 400 V for a pair
 .subckt cuarta_core_pu d g s
+XA m g s s sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB d g m s sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+.ends
+
+* the same unit under a cascode on vpc, for every copy whose drain moves with the supply
+.subckt cuarta_core_pc d g gc s
 XA m1 g s s sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB m2 g m1 s sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XC d g m2 s sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XC d gc m2 s sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 .ends
 
 .subckt cuarta_core VDD VSS VREF vp vpd vn vc vsk
 
 * branch a: two units into Q1
-XPA1 a vp VDD cuarta_core_pu
-XPA2 a vp VDD cuarta_core_pu
+XPA1 a vp vpc VDD cuarta_core_pc
+XPA2 a vp vpc VDD cuarta_core_pc
 XQ1 VSS VSS a sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * branch b: two units into R1 (6 units) and Q2 (eight units)
-XPB1 b vp VDD cuarta_core_pu
-XPB2 b vp VDD cuarta_core_pu
+XPB1 b vp vpc VDD cuarta_core_pc
+XPB2 b vp vpc VDD cuarta_core_pc
 XR1A b r1m VSS cuarta_core_r4
 XR1B r1m r1n VSS cuarta_core_r1
 XR1C r1n e2 VSS cuarta_core_r1
@@ -71,29 +76,34 @@ XR3B4 b6 VSS VSS cuarta_core_r1
 
 * tap copies: s*I into x through MN1, MP_y's s*I into y through MN2
 * MN1 and MN2 are 300 um2 each for an offset near 0.2 mV, and their cascodes hold both drains at one voltage
-XPX vn vp VDD cuarta_core_pu
+XPX vn vp vpc VDD cuarta_core_pc
 XMC1 vn vc d1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN1 d1 vn x VSS sky130_fd_pr__nfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPY vpd vpd VDD cuarta_core_pu
+XPY vpd vpd vpc VDD cuarta_core_pc
 XMC2 vpd vc d2 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN2 d2 vn y VSS sky130_fd_pr__nfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * VREF readout: follower MN3 holds xr at x, m*I (four units) through R4 (25 units)
 XMC3 VDD vc d3 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN3 d3 vn xr VSS sky130_fd_pr__nfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPR1 VREF vp VDD cuarta_core_pu
-XPR2 VREF vp VDD cuarta_core_pu
-XPR3 VREF vp VDD cuarta_core_pu
-XPR4 VREF vp VDD cuarta_core_pu
+XPR1 VREF vp vpc VDD cuarta_core_pc
+XPR2 VREF vp vpc VDD cuarta_core_pc
+XPR3 VREF vp vpc VDD cuarta_core_pc
+XPR4 VREF vp vpc VDD cuarta_core_pc
 XR4A VREF r4a VSS cuarta_core_r16
 XR4B r4a r4b VSS cuarta_core_r4
 XR4C r4b r4c VSS cuarta_core_r4
 XR4D r4c xr VSS cuarta_core_r1
 
 * cascode bias: vc is one cascode VGS above an lvt diode, so MN1 to MN3 keep about 0.45 V
-XPC vc vp VDD cuarta_core_pu
+XPC vc vp vpc VDD cuarta_core_pc
 XNCB vc vc vcl VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XNCL vcl vcl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cascode gate vpc: a weak PMOS diode fed from the sink mirror, so it tracks VDD
+* PS and the vpc branch stay uncascoded, so they conduct first when the start-up pulls vp down
+XNPC vpc vsk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPPC vpc vpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sink for m*I plus MN3's s*I, ratio 5 to its reference
 XPS vsk vp VDD cuarta_core_pu
@@ -108,6 +118,7 @@ XNS5 xr vsk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8
 CWVP vp VSS 30f
 CWVN vn VSS 20f
 CWVC vc VSS 20f
+CWVPC vpc VSS 30f
 CWA a VSS 15f
 CWB b VSS 15f
 CWX x VSS 15f

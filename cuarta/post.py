@@ -60,7 +60,7 @@ def waveform(path, columns):
 
 
 def tone(time, signal, frequency, window):
-    """Amplitude of one frequency over a whole number of periods, after a straight line is taken out."""
+    """Amplitude of one frequency over a whole number of periods, fitted with an offset, a drift and two harmonics."""
     start, stop = window
     if not time[0] <= start < stop <= time[-1]:
         raise ValueError(f"window {window} lies outside the record {time[0]}..{time[-1]}")
@@ -69,19 +69,25 @@ def tone(time, signal, frequency, window):
         raise ValueError(f"window {window} is not a whole number of periods")
     grid = np.linspace(start, stop, 64 * round(periods), endpoint=False)
     values = np.interp(grid, time, signal)
-    values = values - np.polyval(np.polyfit(grid - start, values, 1), grid - start)
-    phase = np.exp(-2j * np.pi * frequency * grid)
-    return 2 * abs(np.mean(values * phase))
+    angle = 2 * np.pi * frequency * grid
+    basis = np.column_stack([np.ones_like(grid), grid - start] + [wave(k * angle) for k in (1, 2, 3) for wave in (np.sin, np.cos)])
+    coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
+    return float(np.hypot(coefficients[2], coefficients[3]))
 
 
 def return_ratio(voltage_run, current_run):
-    """Tian's return ratio from the voltage-injection and current-injection runs at the break.
+    """Return ratio at a break from a series voltage probe x to y and a current probe into y.
 
-    Each run gives the node voltage v on the driven side and the current i through the series probe.
+    Each run gives v(x) and the current through the voltage probe from x to y. The voltage run drives the
+    probe with 1 V, the current run injects 1 A into y. Middlebrook's combination of the two injections,
+    T = (Tv Ti - 1)/(Tv + Ti + 2), holds for a break with transmission both ways. A loop of negative
+    feedback gives a positive T, a regenerative one a negative T.
     """
-    v1, i1 = voltage_run
-    v2, i2 = current_run
-    return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+    vx1, _ = voltage_run
+    _, i2 = current_run
+    voltage_ratio = -vx1 / (vx1 - 1)
+    current_ratio = -i2 / (i2 + 1)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
 def complex_columns(path):
@@ -165,10 +171,10 @@ def stab(folder, text):
     if len(other) != len(frequency) or not np.allclose(other, frequency):
         raise ValueError("the two AC runs have different frequencies")
     ratio = return_ratio((v1, i1), (v2, i2))
-    lines = [f"point: return ratio {abs(ratio[0]):.4f} at {frequency[0]:g} Hz, peak {np.max(np.abs(ratio)):.4f}"]
-    lines += [f"point: unity crossing near {f:.4g} Hz" for f in frequency[1:][np.diff(np.sign(np.abs(ratio) - 1)) != 0]]
-    if abs(ratio[0]) >= 1 or ratio[0].real >= 1:
-        return lines + ["stab: the DC return ratio reaches 1"]
+    lines = [f"point: return ratio {ratio[0].real:.4f} at {frequency[0]:g} Hz, largest magnitude {np.max(np.abs(ratio)):.4f}"]
+    lines += [f"point: magnitude crosses 1 near {f:.4g} Hz" for f in frequency[1:][np.diff(np.sign(np.abs(ratio) - 1)) != 0]]
+    if ratio[0].real <= -1:
+        return lines + ["stab: the loop's regenerative gain at DC reaches 1"]
     time, (vp,) = waveform(folder / "stab_kick.txt", 1)
     return lines + [f"ring_pct = {measure.ring_pct(time, vp, 40e-6):.6g}"]
 

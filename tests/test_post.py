@@ -1,0 +1,152 @@
+import math
+
+import numpy as np
+import pytest
+
+from cuarta import post
+
+
+def record_text(*lines):
+    return "\n".join(["Circuit: cuarta", *lines, "Note: done"])
+
+
+def write_wave(path, time, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns))
+
+
+# records and working state
+
+def test_records_read_pairs():
+    rows = post.records(record_text("cuarta range 0 vref 1.05 iref 1e-06 idd -1.2e-05"))
+    assert rows == [{"range": "0", "vref": "1.05", "iref": "1e-06", "idd": "-1.2e-05"}]
+
+
+def test_records_refuse_odd_and_missing():
+    with pytest.raises(ValueError):
+        post.records(record_text("cuarta range 0 vref"))
+    with pytest.raises(ValueError):
+        post.records("no records here")
+
+
+def test_number_refuses_garbage():
+    with pytest.raises(ValueError):
+        post.number({"vref": "nan"}, "vref")
+    with pytest.raises(ValueError):
+        post.number({"vref": "1.0"}, "iref")
+    with pytest.raises(ValueError):
+        post.number({"vref": "volts"}, "vref")
+
+
+def test_working_needs_vref_and_current():
+    assert post.working({"vref": "1.0", "idd": "-12e-6", "iref": "1e-6"})
+    assert not post.working({"vref": "0.3", "idd": "-12e-6", "iref": "1e-6"})
+    assert not post.working({"vref": "1.0", "idd": "-2e-9", "iref": "0"})
+    assert not post.working({"vref": "1.0", "idd": "12e-6", "iref": "0"})
+
+
+# tone amplitude
+
+def test_tone_finds_amplitude_under_offset_and_drift():
+    time = np.linspace(0, 5e-3, 20001)
+    signal = 1.0 + 3.0 * time + 2e-4 * np.sin(2 * np.pi * 1e3 * (time - 1e-4)) + 5e-5 * np.sin(2 * np.pi * 3e3 * time)
+    amplitude = post.tone(time, signal, 1e3, (1e-3, 4e-3))
+    assert amplitude == pytest.approx(2e-4, rel=1e-3)
+
+
+def test_tone_refuses_partial_periods_and_outside_windows():
+    time = np.linspace(0, 5e-3, 2001)
+    signal = np.sin(2 * np.pi * 1e3 * time)
+    with pytest.raises(ValueError):
+        post.tone(time, signal, 1e3, (1e-3, 2.5e-3))
+    with pytest.raises(ValueError):
+        post.tone(time, signal, 1e3, (1e-3, 6e-3))
+
+
+# return ratio
+
+def probe_runs(conductance_x, conductance_y, gain):
+    """v(x) and the probe current of a break in a loop whose forward path is a transconductance."""
+    matrix = np.array([[1, -1, 0], [conductance_x, gain, 1], [0, conductance_y, -1]], float)
+    vx1, _, i1 = np.linalg.solve(matrix, [1, 0, 0])
+    vx2, _, i2 = np.linalg.solve(matrix, [0, 0, 1])
+    return (vx1, i1), (vx2, i2)
+
+
+@pytest.mark.parametrize("conductance_x, conductance_y, gain", [(1e-6, 3e-6, 5e-5), (4e-6, 1e-6, 2e-6), (2e-6, 2e-6, -3e-6)])
+def test_return_ratio_of_a_known_loop(conductance_x, conductance_y, gain):
+    voltage_run, current_run = probe_runs(conductance_x, conductance_y, gain)
+    assert post.return_ratio(voltage_run, current_run) == pytest.approx(gain / (conductance_x + conductance_y), rel=1e-9)
+
+
+def test_return_ratio_sign_tells_regeneration():
+    negative = post.return_ratio(*probe_runs(1e-6, 1e-6, 1e-6))
+    regenerative = post.return_ratio(*probe_runs(1e-6, 1e-6, -1e-6))
+    assert negative == pytest.approx(0.5)
+    assert regenerative == pytest.approx(-0.5)
+
+
+# bench figures
+
+def test_func_prints_both_ranges_and_the_worse_error(tmp_path):
+    text = record_text("cuarta range 0 vref 1.04 iref 1.03e-06 idd -1.4e-05",
+                       "cuarta range 1 vref 1.05 iref 3.9e-06 idd -1.7e-05")
+    lines = post.func(tmp_path, text)
+    assert "vref_v = 1.04" in lines and "vref_v = 1.05" in lines
+    assert lines[-1] == "iref_err_pct = 3"
+    swapped = post.func(tmp_path, text.replace("1.03e-06", "1.01e-06").replace("3.9e-06", "4.08e-06"))
+    assert swapped[-1] == "iref_err_pct = 2"
+
+
+def test_func_prints_nothing_for_a_dead_core(tmp_path):
+    text = record_text("cuarta range 0 vref 4e-08 iref 3e-12 idd -2e-09",
+                       "cuarta range 1 vref 4e-08 iref 3e-12 idd -2e-09")
+    assert not any("=" in line for line in post.func(tmp_path, text))
+
+
+def test_vtc_box_of_three_points(tmp_path):
+    text = record_text("cuarta temp 0 vref 1.000 iref 1e-6 idd -1e-5",
+                       "cuarta temp 35 vref 1.007 iref 1e-6 idd -1e-5",
+                       "cuarta temp 70 vref 1.002 iref 1e-6 idd -1e-5")
+    figure = [line for line in post.vtc(tmp_path, text) if line.startswith("vref_tc_ppm")][0]
+    expected = 0.007 / (np.mean([1.0, 1.007, 1.002]) * 70) * 1e6
+    assert float(figure.split("=")[1]) == pytest.approx(expected, rel=1e-5)
+
+
+def test_wake_times_of_first_order_edges(tmp_path):
+    time = np.linspace(0, 60e-6, 6001)
+    tau_vref, tau_iref = 2e-6, 1e-6
+    after = np.clip(time - 2e-6, 0, None)
+    write_wave(tmp_path / "wake_0.txt", time, 1.05 * (1 - np.exp(-after / tau_vref)), 1e-6 * (1 - np.exp(-after / tau_iref)))
+    write_wave(tmp_path / "wake_1.txt", time, 1.05 * (1 - np.exp(-after / tau_vref)), 4e-6 * (1 - np.exp(-after / tau_iref)))
+    text = record_text("cuarta range 0 vref 1.05 iref 1e-6 idd -1.4e-05", "cuarta range 1 vref 1.05 iref 4e-6 idd -1.7e-05")
+    lines = post.wake(tmp_path, text)
+    vref_times = [float(line.split("=")[1]) for line in lines if line.startswith("t_vref_us")]
+    iref_times = [float(line.split("=")[1]) for line in lines if line.startswith("t_iref_us")]
+    assert vref_times == pytest.approx([2.0 * math.log(100)] * 2, rel=0.01)
+    assert iref_times == pytest.approx([1.0 * math.log(50)] * 2, rel=0.01)
+
+
+def test_wake_refuses_a_missing_waveform(tmp_path):
+    text = record_text("cuarta range 0 vref 1.05 iref 1e-6 idd -1.4e-05", "cuarta range 1 vref 1.05 iref 4e-6 idd -1.7e-05")
+    with pytest.raises(ValueError):
+        post.wake(tmp_path, text)
+
+
+def test_idd_subtracts_iref_and_keeps_magnitudes(tmp_path):
+    text = record_text("cuarta state on vref 1.05 iref 4e-06 idd 1.6e-05", "cuarta state off vref 0.0 iref 0 idd 8.5e-08")
+    assert post.idd(tmp_path, text) == ["iq_active_ua = 12", "i_pd_na = 85"]
+
+
+def test_idd_dead_core_prints_no_current(tmp_path):
+    text = record_text("cuarta state on vref 0.0 iref 0 idd 3e-09", "cuarta state off vref 0.0 iref 0 idd 1e-09")
+    assert not any(line.startswith("iq_active_ua") for line in post.idd(tmp_path, text))
+
+
+def test_start_prints_every_case_once_awake(tmp_path):
+    text = record_text("cuarta case en_step vref 1.05 idd -1.5e-05", "cuarta case ramp_1ms vref 0.26 idd -5e-06")
+    figures = [line for line in post.start(tmp_path, text) if line.startswith("vref_v")]
+    assert figures == ["vref_v = 1.05", "vref_v = 0.26"]
+    assert not any(line.startswith("vref_v") for line in post.start(tmp_path, text.replace("vref 1.05", "vref 0.01")))
