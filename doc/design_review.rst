@@ -27,9 +27,10 @@ later added R1. Where a covering row is still open, ``signoff/pending`` says so.
      - Supply ripple reached VREF through the tap comparison. With copies of about 105 V early voltage and
        MN2's drain riding on vp, PSRR at 1 kHz and 1.62 V came to about 22 dB.
      - high
-     - s cut to 0.5, every PMOS copy and MP_y the same self-cascode unit, and MN1 to MN3 each under an NMOS
-       cascode biased from vc, so MN1 and MN2 see one drain voltage. The first cut reaches 33 to 35 dB on the
-       core alone (see ``doc/failures.rst``), so the row stays open.
+     - s cut to 0.5, every PMOS copy and MP_y the same self-cascode unit, MN1 to MN3 each under an NMOS
+       cascode biased from vc so MN1 and MN2 see one drain voltage, and every copy whose drain moves with the
+       supply under a PMOS cascode on vpc. The self-cascode alone reached about 400 V, short of what the loop
+       needs (``doc/failures.rst``).
      - ``psrr`` (psrr_1k) at every corner, the supply points of ``trim``, ``vtc``
    * - DR3
      - At s = 2 a 1% copy error moved I by -17% to +23% and resistor pair errors by 10%, beyond the 32 codes.

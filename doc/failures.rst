@@ -12,17 +12,23 @@ The first mirror unit was a plain ``pfet_01v8``. A diode-connected one needed 1.
 1.62 V. The cause is the high threshold of the long-channel 1.8 V PMOS. The units are now
 ``pfet_01v8_lvt``, which need 0.82 V (tt) to 0.93 V (ss, 0 C) as a self-cascode pair.
 
-Supply rejection through MN2's drain
-------------------------------------
+Supply rejection through MN2's drain and the x copy
+---------------------------------------------------
 
 With MN1 and MN2 as plain self-cascode pairs, VREF's rejection at 1 kHz was 22 to 25 dB (AC on VDD from a
 nodeset operating point of the core alone, tt, ss and ff, by hand). MN2's drain sits on vp, which follows
 VDD one to one, while MN1's drain sits on vn. The NMOS pair's early voltage of about 30 V turned the
 ripple into a tap offset of about 1.1 mV/V. Each of MN1 to MN3 now sits under an NMOS cascode whose gate
 vc is one cascode VGS above an lvt diode, so both drains rest near 0.45 to 0.5 V. The same run then gave
-33 to 35 dB. The rest comes from the x copy against MP_y: the copy's drain follows vn while MP_y is a
-diode, and the self-cascode unit's early voltage is about 400 V at tt and 380 V at ss where the plan asks
-for 500 V. The psrr row stays open until the copies are improved.
+33 to 35 dB.
+
+The rest came from the x copy against MP_y. The copy's drain follows vn while MP_y is a diode, and the
+self-cascode pair's early voltage is about 400 V at tt and 380 V at ss (a DC sweep of one copy). A third
+stacked device raised it to about 750 V and the rejection only to 37 to 39 dB, so the plan's 500 V is not
+enough here. Every copy whose drain moves with the supply now sits under a PMOS cascode on vpc, a weak
+diode fed from the sink mirror, which keeps 0.34 V (ss) to 0.44 V (ff) across the self-cascode pair. The
+core alone then gave 45 to 47 dB in the same run. The sink reference and the vpc branch stay uncascoded so
+that they conduct first when the start-up pulls vp down.
 
 VREF temperature coefficient of the first ratios
 ------------------------------------------------
@@ -32,7 +38,8 @@ and gave 89 to 94 ppm/C on VREF and 84 to 91 ppm/C on I (DC temperature sweep of
 and ff, by hand). The hand values assume no curvature and no head resistance, and VREF rose with
 temperature. R3/R1 sets VREF's PTAT subtraction, so it was raised from 3.4 to 3.67. The strings are now R1
 6, R2 64, R3 22 and R4 25 units of W 1 L 32, which gave 9 to 13 ppm/C on VREF and 49 to 56 ppm/C on I in
-the same sweep, with I at 1.39 uA (tt).
+the same sweep, with I at 1.39 uA (tt). With the PMOS cascodes added later, the same sweep gives 20
+to 27 ppm/C on VREF and 28 to 43 ppm/C on I.
 
 EN shorted to the buffered enable
 ---------------------------------

@@ -1,0 +1,1 @@
+"""cuarta-ref measures, ngspice session and trim bench."""

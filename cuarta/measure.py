@@ -1,0 +1,175 @@
+"""Measures on simulated records, judged the same way by every bench and test."""
+
+import math
+import re
+
+import numpy as np
+
+MIN_SAMPLES = 10
+FINAL_FRACTION = 0.02
+SETTLED_FRACTION = 0.10
+
+_VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
+
+
+def _finite(values, name, minimum=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not a list of numbers: {error}") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} values, got {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds nan or inf")
+    return array
+
+
+def _scalar(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name} is not finite: {value!r}")
+    return number
+
+
+def checked_record(time, signal):
+    """time and signal as arrays, once both are finite, equal in length and time strictly rises."""
+    time = _finite(time, "time", MIN_SAMPLES)
+    signal = _finite(signal, "signal", MIN_SAMPLES)
+    if time.size != signal.size:
+        raise ValueError(f"time has {time.size} samples and signal {signal.size}")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing (unsorted or repeated samples)")
+    return time, signal
+
+
+def _tail(time, signal, begin, fraction, what):
+    """Samples in the last fraction of the record after begin."""
+    edge = time[-1] - fraction * (time[-1] - begin)
+    chosen = signal[time >= edge]
+    if chosen.size < 1:
+        raise ValueError(f"no sample in the last {fraction:.0%} of the record for the {what}")
+    return chosen
+
+
+def read_values(text):
+    """Every 'name = number' line of ngspice output, as {lower-case name: [values]}."""
+    found = {}
+    for line in str(text).splitlines():
+        match = _VALUE_LINE.match(line)
+        if not match:
+            continue
+        name, word = match[1].lower(), match[2]
+        try:
+            value = float(word)
+        except ValueError:
+            raise ValueError(f"{name} has no number: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite: {line.strip()!r}")
+        found.setdefault(name, []).append(value)
+    return found
+
+
+def box_tc_ppm(temperatures, values):
+    """Box method, (max - min) / (mean * temperature span), in ppm per degree."""
+    temperatures = _finite(temperatures, "temperatures", 2)
+    values = _finite(values, "values", 2)
+    if temperatures.size != values.size:
+        raise ValueError(f"{temperatures.size} temperatures and {values.size} values")
+    span = temperatures.max() - temperatures.min()
+    if span <= 0:
+        raise ValueError("box TC needs at least two distinct temperatures")
+    if not (np.all(values > 0) or np.all(values < 0)):
+        raise ValueError("box TC needs values of one sign, none of them zero")
+    return float((values.max() - values.min()) / (abs(values.mean()) * span) * 1e6)
+
+
+def settle_time(time, signal, start, band):
+    """Time from start to the last exit from final * (1 +- band), interpolated between samples."""
+    time, signal = checked_record(time, signal)
+    start = _scalar(start, "start")
+    band = _scalar(band, "band")
+    if not 0 < band < 1:
+        raise ValueError(f"band is a fraction between 0 and 1, got {band}")
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start:g} lies outside the record {time[0]:g} to {time[-1]:g}")
+
+    after = time >= start
+    time, signal = time[after], signal[after]
+    if time.size < MIN_SAMPLES:
+        raise ValueError(f"only {time.size} samples after start, need {MIN_SAMPLES}")
+    final = _tail(time, signal, start, FINAL_FRACTION, "final value").mean()
+    if final == 0:
+        raise ValueError("final value is zero, so a relative band has no width")
+    width = band * abs(final)
+    error = np.abs(signal - final)
+
+    # not settled
+    if np.any(_tail(time, error, start, SETTLED_FRACTION, "settling check") > width):
+        raise ValueError(f"signal has not settled within {band:.3%} in the last {SETTLED_FRACTION:.0%} of the record")
+
+    outside = np.nonzero(error > width)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+
+    # band edge crossing between the last outside sample and the next one
+    fraction = (error[last] - width) / (error[last] - error[last + 1])
+    crossing = time[last] + fraction * (time[last + 1] - time[last])
+    return float(crossing - start)
+
+
+def ring_pct(time, signal, kick):
+    """Largest excursion past the final value in the step's direction, in % of the step."""
+    time, signal = checked_record(time, signal)
+    kick = _scalar(kick, "kick")
+    before = np.nonzero(time < kick)[0]
+    if before.size == 0 or kick >= time[-1]:
+        raise ValueError(f"kick {kick:g} does not lie inside the record {time[0]:g} to {time[-1]:g}")
+    initial = signal[before[-1]]
+
+    after = time > kick
+    time, signal = time[after], signal[after]
+    if time.size < MIN_SAMPLES:
+        raise ValueError(f"only {time.size} samples after the kick, need {MIN_SAMPLES}")
+    final = _tail(time, signal, kick, FINAL_FRACTION, "final value").mean()
+    step = final - initial
+    if abs(step) <= 1e-6 * max(abs(initial), abs(final)):
+        raise ValueError(f"no step to judge ringing against ({initial:g} to {final:g})")
+
+    # not settled
+    tail = _tail(time, signal, kick, SETTLED_FRACTION, "settling check")
+    if tail.max() - tail.min() > 0.01 * abs(step):
+        raise ValueError(f"signal still moves more than 1% of the step in the last {SETTLED_FRACTION:.0%} of the record")
+
+    excursion = np.max(np.sign(step) * (signal - final))
+    return float(100 * max(0.0, excursion) / abs(step))
+
+
+def error_pct(values, nominal):
+    """Largest deviation from nominal, as a magnitude in %."""
+    values = _finite(values, "values")
+    nominal = _scalar(nominal, "nominal")
+    if nominal == 0:
+        raise ValueError("nominal is zero")
+    return float(np.max(np.abs(values - nominal)) / abs(nominal) * 100)
+
+
+def step_max_pct(currents):
+    """Largest step between neighbouring codes, in % of the lower code's current."""
+    currents = _finite(currents, "currents", 2)
+    if np.any(currents <= 0):
+        raise ValueError("every code's current must be positive")
+    return float(np.max(np.abs(np.diff(currents)) / currents[:-1]) * 100)
+
+
+def pick_code(currents, target):
+    """Code whose current lies nearest the target, the lower code on a tie."""
+    currents = _finite(currents, "currents")
+    target = _scalar(target, "target")
+    # argmin returns the first minimum, so a tie goes to the lower code
+    return int(np.argmin(np.abs(currents - target)))

@@ -1,0 +1,302 @@
+import math
+
+import numpy as np
+import pytest
+
+from cuarta.measure import box_tc_ppm, error_pct, pick_code, read_values, ring_pct, settle_time, step_max_pct
+
+
+def first_order(tau, start, end, initial, final, points=20001):
+    time = np.linspace(0, end, points)
+    signal = np.where(time < start, initial, final + (initial - final) * np.exp(-(time - start) / tau))
+    return time, signal
+
+
+def second_order(zeta, kick, end, initial, final, points=40001):
+    """Unit natural frequency, underdamped step from initial to final at the kick."""
+    time = np.linspace(0, end, points)
+    elapsed = np.clip(time - kick, 0, None)
+    damped = math.sqrt(1 - zeta**2)
+    response = 1 - np.exp(-zeta * elapsed) / damped * np.sin(damped * elapsed + math.acos(zeta))
+    return time, np.where(time < kick, initial, initial + (final - initial) * response)
+
+
+# read_values
+
+def test_read_values_ngspice_lines():
+    text = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+iref_mean           =  1.002000e-06 from=  3.500000e-05 to=  4.000000e-05
+VREF_END = 1.0005
+ngspice 3 -> print out[10]
+out[10] = 6.9e-04
+vref_end = 0.9995
+No. of Data Rows : 820
+"""
+    assert read_values(text) == {"iref_mean": [1.002e-06], "vref_end": [1.0005, 0.9995]}
+
+
+def test_read_values_ignores_text_without_values():
+    assert read_values("Circuit: * rc\nWarning: something\n\n") == {}
+
+
+@pytest.mark.parametrize("line", ["iref = garbage", "iref = ", "iref = nan", "iref = inf", "iref = 1.0,0.5"])
+def test_read_values_garbled_raises(line):
+    with pytest.raises(ValueError, match="iref"):
+        read_values(f"vref = 1.0\n{line}\n")
+
+
+# box_tc_ppm
+
+def test_box_tc_linear():
+    temperatures = [0, 27, 70]
+    values = [1 + 100e-6 * (t - 27) for t in temperatures]
+    expected = (values[2] - values[0]) / (np.mean(values) * 70) * 1e6
+    assert box_tc_ppm(temperatures, values) == pytest.approx(expected, rel=1e-12)
+    assert box_tc_ppm(temperatures, values) == pytest.approx(100, rel=2e-3)
+
+
+def test_box_tc_parabola():
+    # a parabola with its vertex mid-range, so the ends are equal and the box holds the curvature alone
+    temperatures = np.array([70.0, 0.0, 35.0])
+    values = 2.0 * (1 + 4e-6 * (temperatures - 35) ** 2)
+    spread = 4e-6 * 35**2
+    expected = spread / ((1 + spread * 2 / 3) * 70) * 1e6
+    assert box_tc_ppm(temperatures, values) == pytest.approx(expected, rel=1e-9)
+    assert box_tc_ppm(temperatures, values) == pytest.approx(69.77, abs=0.01)
+
+
+def test_box_tc_negative_values_give_a_magnitude():
+    temperatures = [0, 70]
+    assert box_tc_ppm(temperatures, [-1.0, -1.007]) == pytest.approx(box_tc_ppm(temperatures, [1.0, 1.007]))
+    assert box_tc_ppm(temperatures, [-1.0, -1.007]) > 0
+
+
+def test_box_tc_order_of_extremes():
+    assert box_tc_ppm([0, 70], [1.0, 1.007]) == pytest.approx(box_tc_ppm([0, 70], [1.007, 1.0]))
+
+
+@pytest.mark.parametrize("temperatures, values", [
+    ([], []),
+    ([27], [1.0]),
+    ([27, 27], [1.0, 1.1]),
+    ([0, 70], [1.0]),
+    ([0, 70], [1.0, -1.0]),
+    ([0, 70], [0.0, 1.0]),
+    ([0, float("nan")], [1.0, 1.0]),
+    ([0, 70], [1.0, float("inf")]),
+])
+def test_box_tc_unjudgeable_raises(temperatures, values):
+    with pytest.raises(ValueError):
+        box_tc_ppm(temperatures, values)
+
+
+# settle_time
+
+def test_settle_first_order_rise():
+    tau = 1e-6
+    time, signal = first_order(tau, 2e-6, 40e-6, 0.0, 1.0)
+    assert settle_time(time, signal, 2e-6, 0.01) == pytest.approx(tau * math.log(100), rel=2e-3)
+
+
+def test_settle_first_order_fall_with_smaller_step():
+    tau = 1e-6
+    time, signal = first_order(tau, 2e-6, 40e-6, 1.5, 1.0)
+    assert settle_time(time, signal, 2e-6, 0.01) == pytest.approx(tau * math.log(50), rel=2e-3)
+
+
+def test_settle_band_width():
+    tau = 1e-6
+    time, signal = first_order(tau, 0.0, 40e-6, 0.0, 1.0)
+    assert settle_time(time, signal, 0.0, 0.02) == pytest.approx(tau * math.log(50), rel=2e-3)
+
+
+def test_settle_counted_from_start():
+    tau = 1e-6
+    time, signal = first_order(tau, 2e-6, 40e-6, 0.0, 1.0)
+    assert settle_time(time, signal, 1e-6, 0.01) == pytest.approx(1e-6 + tau * math.log(100), rel=2e-3)
+
+
+def test_settle_last_exit_wins():
+    time = np.linspace(0, 10, 10001)
+    signal = np.ones_like(time)
+    signal[(time >= 1) & (time <= 1.5)] = 0.5
+    signal[(time >= 4) & (time <= 4.2)] = 1.05
+    assert settle_time(time, signal, 0.5, 0.01) == pytest.approx(3.7, abs=2e-3)
+
+
+def test_settle_inside_everywhere_is_zero():
+    time = np.linspace(0, 1, 100)
+    assert settle_time(time, np.full_like(time, 1.0), 0.2, 0.01) == 0.0
+
+
+def test_settle_negative_final():
+    tau = 1e-6
+    time, signal = first_order(tau, 0.0, 40e-6, 0.0, -1.0)
+    assert settle_time(time, signal, 0.0, 0.01) == pytest.approx(tau * math.log(100), rel=2e-3)
+
+
+def test_settle_not_settled_raises():
+    time = np.linspace(0, 10, 1001)
+    with pytest.raises(ValueError, match="settled"):
+        settle_time(time, 1 + 0.1 * time, 0.0, 0.01)
+
+
+@pytest.mark.parametrize("start", [-1.0, 10.0, 11.0, float("nan")])
+def test_settle_start_outside_raises(start):
+    time = np.linspace(0, 10, 1001)
+    with pytest.raises(ValueError):
+        settle_time(time, np.ones_like(time), start, 0.01)
+
+
+@pytest.mark.parametrize("band", [0.0, -0.01, 1.0, float("nan")])
+def test_settle_bad_band_raises(band):
+    time = np.linspace(0, 10, 1001)
+    with pytest.raises(ValueError, match="band"):
+        settle_time(time, np.ones_like(time), 0.0, band)
+
+
+def test_settle_garbled_records_raise():
+    time = np.linspace(0, 10, 1001)
+    signal = np.ones_like(time)
+    with pytest.raises(ValueError, match="increasing"):
+        settle_time(time[::-1], signal, 0.0, 0.01)
+    repeated = time.copy()
+    repeated[500] = repeated[499]
+    with pytest.raises(ValueError, match="increasing"):
+        settle_time(repeated, signal, 0.0, 0.01)
+    with pytest.raises(ValueError, match="samples"):
+        settle_time(time, signal[:-1], 0.0, 0.01)
+    broken = signal.copy()
+    broken[300] = np.nan
+    with pytest.raises(ValueError, match="nan"):
+        settle_time(time, broken, 0.0, 0.01)
+    with pytest.raises(ValueError):
+        settle_time([], [], 0.0, 0.01)
+    with pytest.raises(ValueError):
+        settle_time(time[:5], signal[:5], 0.0, 0.01)
+    with pytest.raises(ValueError, match="zero"):
+        settle_time(time, np.zeros_like(time), 0.0, 0.01)
+
+
+# ring_pct
+
+@pytest.mark.parametrize("initial, final", [(0.5, 1.5), (1.5, 0.5), (-0.2, -0.7)])
+def test_ring_second_order(initial, final):
+    time, signal = second_order(0.5, 1.0, 60.0, initial, final)
+    assert ring_pct(time, signal, 1.0) == pytest.approx(16.303, abs=0.01)
+
+
+def test_ring_lighter_damping():
+    time, signal = second_order(0.2, 1.0, 120.0, 2.0, 3.0, points=80001)
+    expected = 100 * math.exp(-math.pi * 0.2 / math.sqrt(1 - 0.2**2))
+    assert ring_pct(time, signal, 1.0) == pytest.approx(expected, abs=0.02)
+
+
+def test_ring_overdamped_is_zero():
+    time, signal = first_order(1.0, 1.0, 40.0, 0.5, 1.5)
+    assert ring_pct(time, signal, 1.0) == 0.0
+
+
+def test_ring_undershoot_does_not_count():
+    # a dip against the step's direction is not ringing past the final value
+    time = np.linspace(0, 20, 2001)
+    signal = np.where(time < 1, 0.0, 1.0)
+    signal[(time > 1) & (time < 2)] = -0.3
+    assert ring_pct(time, signal, 1.0) == 0.0
+
+
+def test_ring_no_step_raises():
+    time = np.linspace(0, 20, 2001)
+    with pytest.raises(ValueError, match="step"):
+        ring_pct(time, np.full_like(time, 1.0), 1.0)
+
+
+def test_ring_not_settled_raises():
+    time, signal = second_order(0.02, 1.0, 30.0, 0.0, 1.0)
+    with pytest.raises(ValueError, match="moves"):
+        ring_pct(time, signal, 1.0)
+
+
+@pytest.mark.parametrize("kick", [0.0, -1.0, 60.0, float("inf")])
+def test_ring_kick_outside_raises(kick):
+    time, signal = second_order(0.5, 1.0, 60.0, 0.0, 1.0)
+    with pytest.raises(ValueError):
+        ring_pct(time, signal, kick)
+
+
+def test_ring_garbled_records_raise():
+    time, signal = second_order(0.5, 1.0, 60.0, 0.0, 1.0)
+    with pytest.raises(ValueError, match="increasing"):
+        ring_pct(time[::-1], signal, 1.0)
+    with pytest.raises(ValueError, match="samples"):
+        ring_pct(time[1:], signal, 1.0)
+    broken = signal.copy()
+    broken[-1] = np.inf
+    with pytest.raises(ValueError, match="inf"):
+        ring_pct(time, broken, 1.0)
+
+
+# error_pct
+
+@pytest.mark.parametrize("values", [[0.97, 1.02], [1.02, 0.97]])
+def test_error_below_is_worst(values):
+    assert error_pct(values, 1.0) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("values", [[0.99, 1.04], [1.04, 0.99]])
+def test_error_above_is_worst(values):
+    assert error_pct(values, 1.0) == pytest.approx(4.0)
+
+
+def test_error_relative_to_nominal():
+    assert error_pct([4.1e-6], 4e-6) == pytest.approx(2.5)
+    assert error_pct([-4.1e-6], -4e-6) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("values, nominal", [([], 1.0), ([1.0, float("nan")], 1.0), ([1.0], 0.0), ([1.0], float("nan")),
+                                             ([1.0], "one")])
+def test_error_unjudgeable_raises(values, nominal):
+    with pytest.raises(ValueError):
+        error_pct(values, nominal)
+
+
+# step_max_pct
+
+def test_step_of_the_trim_law():
+    currents = [(56 + code) / 72 for code in range(32)]
+    assert step_max_pct(currents) == pytest.approx(100 / 56)
+
+
+def test_step_both_orders():
+    assert step_max_pct([1.0, 1.02, 1.03]) == pytest.approx(2.0)
+    assert step_max_pct([1.03, 1.02, 1.0]) == pytest.approx(100 * 0.02 / 1.02)
+
+
+def test_step_catches_a_missing_bit():
+    currents = [(56 + code - 4 * ((code >> 3) & 1)) / 72 for code in range(32)]
+    assert step_max_pct(currents) == pytest.approx(100 * 5 / 67)
+
+
+@pytest.mark.parametrize("currents", [[], [1.0], [1.0, 0.0], [1.0, -1.0], [1.0, float("nan")]])
+def test_step_unjudgeable_raises(currents):
+    with pytest.raises(ValueError):
+        step_max_pct(currents)
+
+
+# pick_code
+
+def test_pick_nearest():
+    assert pick_code([0.9, 0.98, 1.01, 1.1], 1.0) == 2
+    assert pick_code([1.1, 1.01, 0.98, 0.9], 1.0) == 1
+
+
+def test_pick_tie_goes_to_lower_code():
+    assert pick_code([0.75, 1.25], 1.0) == 0
+    assert pick_code([1.25, 0.75], 1.0) == 0
+    assert pick_code([1.5, 0.75, 1.25], 1.0) == 1
+
+
+@pytest.mark.parametrize("currents, target", [([], 1.0), ([1.0, float("nan")], 1.0), ([1.0], float("inf"))])
+def test_pick_unjudgeable_raises(currents, target):
+    with pytest.raises(ValueError):
+        pick_code(currents, target)
