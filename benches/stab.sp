@@ -18,6 +18,8 @@ IKICK vp 0 PWL(0 0 40u 0 40.01u {kick})
 
 .control
 tran 10n 80u 0 10n
+let level = v(vsup0)[0]
+set supply = "$&level"
 meas tran vref_end avg v(VREF) from=38u to=40u
 meas tran iref_end avg i(VIREF) from=38u to=40u
 meas tran idd_end avg i(VSUP) from=38u to=40u
@@ -25,9 +27,11 @@ echo cuarta vref $&vref_end iref $&iref_end idd $&idd_end
 linearize v(vp)
 wrdata stab_kick.txt v(vp)
 
-* Tian: voltage injection, then current injection, from an .op checked against the transient
+* return ratio: voltage injection, then current injection, from an .op with EN held high and checked
+alter @VEN[pwl] = [ 0 $supply 1 $supply ]
 op
-echo cuarta op_vref $&v(VREF)
+let op_vref = v(VREF)
+echo cuarta op_vref $&op_vref
 alter VPROBE ac = 1
 alter IPROBE ac = 0
 ac dec 10 1 100meg

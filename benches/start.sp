@@ -8,19 +8,18 @@ Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE VREF IREF cuarta
 .ic v(xdut.vp)={vp_start}
 
 .control
-let level = 0
-
 * EN from zero current
 alterparam vp_start = 1.8
 reset
 tran 20n 40u
 let level = v(vsup0)[0]
+set supply = "$&level"
 meas tran vref_end avg v(VREF) from=38u to=40u
 meas tran idd_end avg i(VSUP) from=38u to=40u
 echo cuarta case en_step vref $&vref_end idd $&idd_end
 
 * EN low for 1 us
-alter @VEN[pwl] = [ 0 0 2u 0 2.02u $&level 30u $&level 30.02u 0 31u 0 31.02u $&level ]
+alter @VEN[pwl] = [ 0 0 2u 0 2.02u $supply 30u $supply 30.02u 0 31u 0 31.02u $supply ]
 reset
 tran 20n 70u
 meas tran vref_end avg v(VREF) from=68u to=70u
@@ -28,9 +27,9 @@ meas tran idd_end avg i(VSUP) from=68u to=70u
 echo cuarta case en_toggle vref $&vref_end idd $&idd_end
 
 * partial states with EN high from the start
-alter @VEN[pwl] = [ 0 $&level 1 $&level ]
+alter @VEN[pwl] = [ 0 $supply 1 $supply ]
 foreach drop 0.55 0.65 0.75
-  let vp_partial = level - $drop
+  let vp_partial = $supply - $drop
   alterparam vp_start = $&vp_partial
   reset
   tran 20n 40u
@@ -41,21 +40,21 @@ end
 
 * supply ramps with EN high
 alterparam vp_start = 0
-alter @VSUP[pwl] = [ 0 0 10u $&level 1 $&level ]
+alter @VSUP[pwl] = [ 0 0 10u $supply 1 $supply ]
 reset
 tran 20n 60u
 meas tran vref_end avg v(VREF) from=58u to=60u
 meas tran idd_end avg i(VSUP) from=58u to=60u
 echo cuarta case ramp_10us vref $&vref_end idd $&idd_end
 
-alter @VSUP[pwl] = [ 0 0 1m $&level 2 $&level ]
+alter @VSUP[pwl] = [ 0 0 1m $supply 2 $supply ]
 reset
 tran 200n 1.05m
 meas tran vref_end avg v(VREF) from=1.04m to=1.05m
 meas tran idd_end avg i(VSUP) from=1.04m to=1.05m
 echo cuarta case ramp_1ms vref $&vref_end idd $&idd_end
 
-alter @VSUP[pwl] = [ 0 0 5u 1.0 505u 1.4 515u $&level 2 $&level ]
+alter @VSUP[pwl] = [ 0 0 5u 1.0 505u 1.4 515u $supply 2 $supply ]
 reset
 tran 200n 570u
 meas tran vref_end avg v(VREF) from=560u to=570u

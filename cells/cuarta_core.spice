@@ -19,17 +19,17 @@ X3 n2 n3 vss cuarta_core_r4
 X4 n3 b vss cuarta_core_r4
 .ends
 
-* self-cascode PMOS unit, carries s*I
-.subckt cuarta_core_pu d g s
-XA m g s s sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB d g m s sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* PMOS unit under a cascode on vpc, carries s*I
+* The cascode already gives the copies their output resistance, so the unit is one long device, 128 um2 on vp.
+.subckt cuarta_core_pc d g gc s
+XA m g s s sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC d gc m s sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends
 
-* the same unit under a cascode on vpc, for every copy whose drain moves with the supply
-.subckt cuarta_core_pc d g gc s
-XA m1 g s s sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB m2 g m1 s sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XC d gc m2 s sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* the same unit as a self-cascode pair, for the sink reference that must conduct before vpc exists
+.subckt cuarta_core_pu d g s
+XA m g s s sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XB d g m s sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends
 
 .subckt cuarta_core VDD VSS VREF vp vpd vn vc vsk
@@ -103,7 +103,7 @@ XNCL vcl vcl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58
 * cascode gate vpc: a weak PMOS diode fed from the sink mirror, so it tracks VDD
 * PS and the vpc branch stay uncascoded, so they conduct first when the start-up pulls vp down
 XNPC vpc vsk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPPC vpc vpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPPC vpc vpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sink for m*I plus MN3's s*I, ratio 5 to its reference
 XPS vsk vp VDD cuarta_core_pu
