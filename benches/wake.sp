@@ -14,6 +14,6 @@ foreach range 0 1
   meas tran idd_end avg i(VSUP) from=58u to=60u
   echo cuarta range $range vref $&vref_end iref $&iref_end idd $&idd_end
   linearize v(VREF) i(VIREF)
-  wrdata wake_$range.txt v(VREF) i(VIREF)
+  wrdata wake_$range v(VREF) i(VIREF)
 end
 .endc

@@ -20,15 +20,16 @@ X4 n3 b vss cuarta_core_r4
 .ends
 
 * PMOS unit under a cascode on vpc, carries s*I
-* The cascode already gives the copies their output resistance, so the unit is one long device, 128 um2 on vp.
+* The cascode gives the copies their output resistance, so the unit is one long device with only 64 um2 on vp,
+* which keeps the slow loop pole at vp as high as matching allows.
 .subckt cuarta_core_pc d g gc s
-XA m g s s sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XA m g s s sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC d gc m s sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends
 
 * the same unit as a self-cascode pair, for the sink reference that must conduct before vpc exists
 .subckt cuarta_core_pu d g s
-XA m g s s sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XA m g s s sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB d g m s sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends
 
@@ -75,17 +76,18 @@ XR3B3 b5 b6 VSS cuarta_core_r1
 XR3B4 b6 VSS VSS cuarta_core_r1
 
 * tap copies: s*I into x through MN1, MP_y's s*I into y through MN2
-* MN1 and MN2 are 300 um2 each for an offset near 0.2 mV, and their cascodes hold both drains at one voltage
+* MN1 and MN2 are 80 um2 each (offset about 0.4 mV), since their gate capacitance slows the loop.
+* Their cascodes hold both drains at one voltage.
 XPX vn vp vpc VDD cuarta_core_pc
 XMC1 vn vc d1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMN1 d1 vn x VSS sky130_fd_pr__nfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN1 d1 vn x VSS sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPY vpd vpd vpc VDD cuarta_core_pc
 XMC2 vpd vc d2 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMN2 d2 vn y VSS sky130_fd_pr__nfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN2 d2 vn y VSS sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * VREF readout: follower MN3 holds xr at x, m*I (four units) through R4 (25 units)
 XMC3 VDD vc d3 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMN3 d3 vn xr VSS sky130_fd_pr__nfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN3 d3 vn xr VSS sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPR1 VREF vp vpc VDD cuarta_core_pc
 XPR2 VREF vp vpc VDD cuarta_core_pc
 XPR3 VREF vp vpc VDD cuarta_core_pc

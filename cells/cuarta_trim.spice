@@ -1,9 +1,9 @@
 * cuarta_trim: binary PMOS trim array with its own bias lines vpt and vnt
 
-* copy of the core's self-cascode PMOS unit, so the feed copy matches the core's own copies
+* copy of the core's uncascoded PMOS unit, so the feed copy matches the core's own copies
 .subckt cuarta_trim_pu d g s
-XA m g s s sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB d g m s sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XA m g s s sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB d g m s sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends
 
 * self-cascode NMOS unit on vnt, 0.23 uA, 0.9% sigma
@@ -65,11 +65,11 @@ XSL3 vpt RANGE l3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 XNL3A l3 vnt VSS cuarta_trim_nu
 XNL3B l3 vnt VSS cuarta_trim_nu
 
-* vpt diode, 34 units
-* 72/34 of a leg's current is 1.00 uA at code 16 for the core's 0.70 uA a unit at tt
+* vpt diode, 32 units
+* The feed copy's long device sits at a lower VSD than the core's cascoded units and carries about 6% less,
+* so 32 units (not 34) put code 16 at 1 uA at tt.
 XPD1 vpt vpt VDD cuarta_trim_a16
 XPD2 vpt vpt VDD cuarta_trim_a16
-XPD3 vpt vpt VDD cuarta_trim_a2
 
 * base, 56 units
 XAB1 nbase vpt VDD cuarta_trim_a16

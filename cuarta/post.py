@@ -137,7 +137,7 @@ def wake(folder, text):
         return ["wake: not in working state"]
     lines = []
     for row in rows:
-        time, (vref, iref) = waveform(folder / f"wake_{row['range']}.txt", 2)
+        time, (vref, iref) = waveform(folder / f"wake_{row['range']}", 2)
         lines.append(f"t_vref_us = {measure.settle_time(time, vref, EN_EDGE, 0.01) * 1e6:.6g}")
         lines.append(f"t_iref_us = {measure.settle_time(time, iref, EN_EDGE, 0.02) * 1e6:.6g}")
     return lines

@@ -119,8 +119,8 @@ def test_wake_times_of_first_order_edges(tmp_path):
     time = np.linspace(0, 60e-6, 6001)
     tau_vref, tau_iref = 2e-6, 1e-6
     after = np.clip(time - 2e-6, 0, None)
-    write_wave(tmp_path / "wake_0.txt", time, 1.05 * (1 - np.exp(-after / tau_vref)), 1e-6 * (1 - np.exp(-after / tau_iref)))
-    write_wave(tmp_path / "wake_1.txt", time, 1.05 * (1 - np.exp(-after / tau_vref)), 4e-6 * (1 - np.exp(-after / tau_iref)))
+    write_wave(tmp_path / "wake_0", time, 1.05 * (1 - np.exp(-after / tau_vref)), 1e-6 * (1 - np.exp(-after / tau_iref)))
+    write_wave(tmp_path / "wake_1", time, 1.05 * (1 - np.exp(-after / tau_vref)), 4e-6 * (1 - np.exp(-after / tau_iref)))
     text = record_text("cuarta range 0 vref 1.05 iref 1e-6 idd -1.4e-05", "cuarta range 1 vref 1.05 iref 4e-6 idd -1.7e-05")
     lines = post.wake(tmp_path, text)
     vref_times = [float(line.split("=")[1]) for line in lines if line.startswith("t_vref_us")]
