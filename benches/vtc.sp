@@ -1,4 +1,5 @@
 vtc: VREF from 0 to 70 C, untrimmed, each point from its own wake-up transient
+* reset brings back the corner's temperature, so each point sets its own after the reset
 .include ../cells/cuarta.spice
 .include fixture.spice
 Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE VREF IREF cuarta
@@ -6,12 +7,12 @@ Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE VREF IREF cuarta
 
 .control
 foreach celsius 0 10 20 30 40 50 60 70
-  set temp = $celsius
   reset
-  tran 20n 40u
-  meas tran vref_end avg v(VREF) from=38u to=40u
-  meas tran iref_end avg i(VIREF) from=38u to=40u
-  meas tran idd_end avg i(VSUP) from=38u to=40u
+  option temp = $celsius
+  tran 20n 200u
+  meas tran vref_end avg v(VREF) from=190u to=200u
+  meas tran iref_end avg i(VIREF) from=190u to=200u
+  meas tran idd_end avg i(VSUP) from=190u to=200u
   echo cuarta temp $celsius vref $&vref_end iref $&iref_end idd $&idd_end
 end
 .endc
