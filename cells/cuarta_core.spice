@@ -55,25 +55,25 @@ XQ2F VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2G VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2H VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* string a: R2 (64 units) to x, R3 (22 units) to ground
+* string a: R2 (65 units) to x, R3 (21 units) to ground
 XR2A1 a a1 VSS cuarta_core_r16
 XR2A2 a1 a2 VSS cuarta_core_r16
 XR2A3 a2 a3 VSS cuarta_core_r16
-XR2A4 a3 x VSS cuarta_core_r16
-XR3A1 x a4 VSS cuarta_core_r16
-XR3A2 a4 a5 VSS cuarta_core_r4
-XR3A3 a5 a6 VSS cuarta_core_r1
-XR3A4 a6 VSS VSS cuarta_core_r1
+XR2A4 a3 a4 VSS cuarta_core_r16
+XR2A5 a4 x VSS cuarta_core_r1
+XR3A1 x a5 VSS cuarta_core_r16
+XR3A2 a5 a6 VSS cuarta_core_r4
+XR3A3 a6 VSS VSS cuarta_core_r1
 
 * string b, the same
 XR2B1 b b1 VSS cuarta_core_r16
 XR2B2 b1 b2 VSS cuarta_core_r16
 XR2B3 b2 b3 VSS cuarta_core_r16
-XR2B4 b3 y VSS cuarta_core_r16
-XR3B1 y b4 VSS cuarta_core_r16
-XR3B2 b4 b5 VSS cuarta_core_r4
-XR3B3 b5 b6 VSS cuarta_core_r1
-XR3B4 b6 VSS VSS cuarta_core_r1
+XR2B4 b3 b4 VSS cuarta_core_r16
+XR2B5 b4 y VSS cuarta_core_r1
+XR3B1 y b5 VSS cuarta_core_r16
+XR3B2 b5 b6 VSS cuarta_core_r4
+XR3B3 b6 VSS VSS cuarta_core_r1
 
 * tap copies: s*I into x through MN1, MP_y's s*I into y through MN2
 * MN1 and MN2 are 80 um2 each (offset about 0.4 mV), since their gate capacitance slows the loop.
@@ -85,7 +85,7 @@ XPY vpd vpd vpc VDD cuarta_core_pc
 XMC2 vpd vc d2 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN2 d2 vn y VSS sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* VREF readout: follower MN3 holds xr at x, m*I (four units) through R4 (25 units)
+* VREF readout: follower MN3 holds xr at x, m*I (four units) through R4 (23 units, VREF near 1.0 V)
 XMC3 VDD vc d3 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN3 d3 vn xr VSS sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPR1 VREF vp vpc VDD cuarta_core_pc
@@ -94,8 +94,9 @@ XPR3 VREF vp vpc VDD cuarta_core_pc
 XPR4 VREF vp vpc VDD cuarta_core_pc
 XR4A VREF r4a VSS cuarta_core_r16
 XR4B r4a r4b VSS cuarta_core_r4
-XR4C r4b r4c VSS cuarta_core_r4
-XR4D r4c xr VSS cuarta_core_r1
+XR4C r4b r4c VSS cuarta_core_r1
+XR4D r4c r4d VSS cuarta_core_r1
+XR4E r4d xr VSS cuarta_core_r1
 
 * cascode bias: vc is one cascode VGS above an lvt diode, so MN1 to MN3 keep about 0.45 V
 XPC vc vp vpc VDD cuarta_core_pc

@@ -47,3 +47,32 @@ EN shorted to the buffered enable
 The first macro named its buffered enable ``en`` beside the pin ``EN``. ngspice folds node names to lower
 case, so the two were one net and the fixture's buffer fought the power-down block's inverter, leaving EN
 at 0.57 V and the core off. The nets are now ``en_buf`` and ``enb_buf``.
+
+Slow settling of the core loop
+------------------------------
+
+The first whole-macro wake-up at tt (``wake`` through ``signoff sim``, schematic) overshot to VREF = 1.23 V
+and reached 1% of its final value only after about 70 us. The core loop is regenerative at DC: the
+return ratio at the vpd/vp break is -0.86 (AC from a nodeset operating point of the core alone, tt, by
+hand), so the closed loop is about seven times slower than the open loop. Its slow pole sits near 11 kHz
+with the first unit (a self-cascode pair with 272 um2 of gate on vp) and MN1 to MN3 at 300 um2. Three
+attempts were made and recorded, each on the core alone (closed-loop bandwidth from a current into vp
+to x, AC, tt). A single long PMOS under its cascode, W 4 L 16, took the closed loop from 11 to 14 kHz.
+MN1 to MN3 at 80 um2 took it to 20 kHz (W 2 L 16 and 20 um2 gave 28 kHz but cost 8 dB of PSRR at ss and
+four times the offset). A capacitor from y to VSS sped the loop up to 31 kHz at 3 pF and made it ring
+at 5 pF, so none was added. The regenerative gain itself is close to 1 - 2 R1/R2, which the temperature
+conditions fix, and the start-up cannot release closer to the working current than the lowest working
+current at ss allows. The start-up now lets go 1.4 to 2.5 us after EN and the core climbs the rest with a
+time constant of about 11 us, so wake_vref and wake_iref stay open.
+
+Bench faults met while bringing the benches up
+----------------------------------------------
+
+ngspice's ``reset`` reloads the circuit, so a temperature set or a source altered before it is lost.
+The first ``vtc`` set the temperature before ``reset`` and printed 0 ppm/C from eight runs at the
+corner's temperature, and the first ``start`` altered EN and VDD before ``reset``, so its toggle, ramp
+and step cases ran the plain fixture. Both now set and alter after ``reset``, and ``vtc`` runs show the
+eight temperatures in their logs. The first trim search stepped its codes from 40 us, while the core
+was still settling, and read a first step of 2.16% at ss where the array gives 1.79%. The sweep now
+waits 150 us. A wrdata file named ``wake_$range.txt`` failed because ngspice read ``range.txt`` as the
+variable's name.

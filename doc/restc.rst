@@ -5,9 +5,8 @@ The current reference needs a resistor whose TC is known, so ``benches/restc.sp`
 measures it for the res_high_po segment shapes we might draw. Each candidate carries
 1 uA with its bulk at ground, and the bench prints the box-method TC over 0 to 70 C
 (eight points, 10 C apart), the slope at 27 C relative to R(27 C) and R(27 C). The
-figures below come from one run of ngspice 45 in batch mode on a copy of the deck with
-``.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt`` added below the
-title line, so they are the kit's tt models on schematic devices.
+figures below come from ``make restc``, which runs the deck in ngspice 45 with the kit's
+tt section loaded, so they are the kit's tt models on schematic devices.
 
 =========================  ===========  ==============  ===============
 Candidate                  R(27 C) ohm  TC 27 C ppm/K   TC box ppm/C
@@ -32,3 +31,7 @@ Over the eight points the body goes from 0.985678 (0 C) to 1.022512 (70 C) of it
 = 512.8 ppm/C. Both match the printed figures to the last digit shown. The wider
 shapes have relatively smaller heads and so come closer to the body's own TC, and a
 string of ten segments has the TC of one segment because the heads scale with it.
+
+The core's strings use the W 1 um L 32 um segment, 493 ppm/K at 27 C. Its resistor ratios were then set
+by temperature sweeps of the core itself (``doc/failures.rst``), which take this figure and the
+curvature of both the resistor and the PNPs into account at once.
