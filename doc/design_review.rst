@@ -68,7 +68,8 @@ later added R1. Where a covering row is still open, ``signoff/pending`` says so.
    * - DR9
      - Relaunching ngspice for every trim code would cost about 37 minutes of CI.
      - medium
-     - The trim bench runs one ngspice session per corner or sample and changes codes with alterparam.
+     - The trim bench runs one ngspice session per corner or sample. Codes, supplies and ranges are stepped
+       inside five transients of that session, so a whole trim run takes about a minute at tt.
      - the CI wall time that ``.ci/run`` prints
    * - DR10
      - A base of 54 LSB gives a largest step of 1.852%, above the 1.85% it was meant to stay under.
@@ -85,6 +86,9 @@ later added R1. Where a covering row is still open, ``signoff/pending`` says so.
        (about 0.33 uA for a 0.2% R3 error and a 0.2 mV offset). A start-up that re-arms below it leaves the core
        there, and a supply step from 1.95 to 1.62 V can end there.
      - high
-     - The start-up's release and re-arm levels lie above the PNP-off range and below the lowest working
-       current, measured on the core at each corner (``doc/startup.rst``).
-     - ``start``: partial states, the supply step and EN toggled, every corner and 20 mismatch samples
+     - The start-up's release and re-arm levels are set by a PNP's VEB over a poly string, so they track the
+       PNP-off edge. Measured on the core (``doc/startup.rst``): release 0.82 to 0.90 uA and re-arm 0.73 to
+       0.80 uA, against PNP-off tops of 0.37 to 0.46 uA and working currents of 1.18 to 1.54 uA at tt, ss and ff.
+     - ``start``: partial states, the supply step and EN toggled at every corner and on 20 mismatch samples
+       (startup, startup_mismatch). The forced-mismatch starts from 0.1 to 0.6 uA run by hand in
+       ``benches/blocks/startup_block.sp`` and are listed in ``signoff/pending``.

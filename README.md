@@ -45,7 +45,37 @@ kit's sky130 models, simulated in ngspice.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one whole `signoff run signoff/cuarta.toml` of the schematic (estimated
+wire loads, no layout yet) at the commit that added this table, at the corners tt (1.8 V, 27 C), ss (1.62 V,
+0 C, high resistors and capacitors) and ff (1.95 V, 70 C, low). Each is the worst over the corners, supplies
+and, where a row has them, 20 fixed-seed mismatch samples at tt. None comes from a model or an extracted
+layout yet. Open rows are listed with their reasons in `signoff/pending`.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| VREF after wake-up, tt | 0.8 to 1.2 V | 0.994 V | tt | met |
+| IREF error at code 16, tt | 5% | 0.21% | tt | met |
+| VREF after wake-up | 0.8 to 1.2 V | 0.993 to 0.994 V | every corner | met |
+| VREF temperature coefficient, 0 to 70 C | 75 ppm/C (stretch 45) | 11.5 ppm/C | ss | met |
+| VREF rejection at 1 kHz, 1.62 V | 40 dB | 35.7 dB | ff | open |
+| IREF temperature coefficient after trim, 1 uA | 150 ppm/C | 54.9 ppm/C | ss | met |
+| IREF temperature coefficient after trim, 4 uA | 150 ppm/C | 56.1 ppm/C | ss | met |
+| IREF error after trim, supply and temperature | 5% | 1.22% | ff | met |
+| the same, mismatch | 5% | 2.11% | tt sample 19 | met |
+| IREF error at code 16 before trim (reported) | none | 0.21% (tt) to 15.7% (ff) | | reported |
+| Largest trim step | 2% | 1.79% | ss | met |
+| EN to VREF within 1% | 20 us (stretch 5) | 45.8 us | ff, 1.62 V | open |
+| EN to IREF within 2% | 20 us (stretch 5) | 40.9 us | ff, 1.62 V | open |
+| Active supply current less IREF, 4 uA range | 24 uA | 12.2 uA | tt | met |
+| Power-down supply current | 200 nA | 1.14 nA | ff | met |
+| VREF after every start-up case | 0.8 to 1.2 V | 0.977 V | ff | met |
+| the same, mismatch | 0.8 to 1.2 V | 0.854 V | tt sample 19 | met |
+| Ringing after a current kick into vp | 20% | 0.075% | ff | met |
+| Model against transistors on IREF | 2% | not built | | open |
+
+The core loop's return ratio at the vpd/vp break is -0.86 to -0.87 at DC in the same run (`stab`), with
+no magnitude crossing of 1. The resistor TC that set the core's ratios is in `doc/restc.rst`, and the
+start-up's release and re-arm levels are in `doc/startup.rst`.
 
 ## Getting started
 
