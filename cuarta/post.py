@@ -41,10 +41,14 @@ def number(record, key):
     return value
 
 
-def working(record):
-    """VREF in its window and the supply current, less IREF, in the core's band."""
+def working(record, supply_sign=-1):
+    """VREF in its window and the supply current, less IREF, in the core's band.
+
+    The decks report the supply current as ngspice gives it for their source, negative for VSUP, which
+    delivers it, and positive for idd's ammeter in series with the macro, so supply_sign turns it into a draw.
+    """
     vref = number(record, "vref")
-    supply = -number(record, "idd")
+    supply = supply_sign * number(record, "idd")
     delivered = number(record, "iref") if "iref" in record else 0.0
     return VREF_WINDOW[0] <= vref <= VREF_WINDOW[1] and IQ_WINDOW[0] <= supply - delivered <= IQ_WINDOW[1]
 
@@ -145,7 +149,7 @@ def wake(folder, text):
 
 def idd(folder, text):
     rows = records(text)
-    if len(rows) != 2 or not working({**rows[0], "idd": str(-number(rows[0], "idd"))}):
+    if len(rows) != 2 or not working(rows[0], supply_sign=1):
         return ["idd: not in working state"]
     active = number(rows[0], "idd") - number(rows[0], "iref")
     down = number(rows[1], "idd")
