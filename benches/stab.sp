@@ -1,15 +1,15 @@
-stab: the core loop kicked by a small current step into vp, and Tian's return ratio at the vpd/vp break
+stab: the core loop kicked by a small current step out of vp, its gain node g recorded, and Tian's return ratio at the g/gate break
 .include ../cells/cuarta.spice
 .include fixture.spice
-XCORE VDD 0 VREF vp vpd vn vc vsk cuarta_core
-XSTART VDD 0 en_buf vp cuarta_startup
+XCORE VDD 0 VREF vp vpc g gate vn vc vsk cuarta_core
+XSTART VDD 0 en_buf vp vpc g vn cuarta_startup
 XTRIM VDD 0 vp vpt vnt TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE iout cuarta_trim
-XPD VDD 0 EN en_buf enb_buf vp vpt vn vc vsk vnt VREF iout IREF cuarta_pd
-.param vdd=1.8 code=16 rng=1 kick=20n
+XPD VDD 0 EN en_buf enb_buf vp g vpt vn vc vsk vnt VREF iout IREF cuarta_pd
+.param vdd=1.8 code=16 rng=1 kick=100n
 
-* loop break: voltage probe in series, current probe into the break node
-VPROBE vpd vp DC 0 AC 0
-IPROBE 0 vp DC 0 AC 0
+* loop break at MG's gate, where the loop is one-way: voltage probe in series, current probe into the gate
+VPROBE g gate DC 0 AC 0
+IPROBE 0 gate DC 0 AC 0
 
 * kick: a step of current out of vp at 40 us
 IKICK vp 0 PWL(0 0 40u 0 40.01u {kick})
@@ -24,8 +24,8 @@ meas tran vref_end avg v(VREF) from=38u to=40u
 meas tran iref_end avg i(VIREF) from=38u to=40u
 meas tran idd_end avg i(VSUP) from=38u to=40u
 echo cuarta vref $&vref_end iref $&iref_end idd $&idd_end
-linearize v(vp)
-wrdata stab_kick.txt v(vp)
+linearize v(g)
+wrdata stab_kick.txt v(g)
 
 * return ratio: voltage injection, then current injection, from an .op with EN held high and checked
 alter @VEN[pwl] = [ 0 $supply 1 $supply ]
@@ -35,9 +35,9 @@ echo cuarta op_vref $&op_vref
 alter VPROBE ac = 1
 alter IPROBE ac = 0
 ac dec 10 1 100meg
-wrdata stab_tian_v.txt v(vpd) i(VPROBE)
+wrdata stab_tian_v.txt v(g) i(VPROBE)
 alter VPROBE ac = 0
 alter IPROBE ac = 1
 ac dec 10 1 100meg
-wrdata stab_tian_i.txt v(vpd) i(VPROBE)
+wrdata stab_tian_i.txt v(g) i(VPROBE)
 .endc

@@ -8,10 +8,10 @@ Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE VREF IREF cuarta
 foreach range 0 1
   alterparam rng = $range
   reset
-  tran 10n 60u 0 10n
-  meas tran vref_end avg v(VREF) from=58u to=60u
-  meas tran iref_end avg i(VIREF) from=58u to=60u
-  meas tran idd_end avg i(VSUP) from=58u to=60u
+  tran 10n 42u 0 10n
+  meas tran vref_end avg v(VREF) from=40u to=42u
+  meas tran iref_end avg i(VIREF) from=40u to=42u
+  meas tran idd_end avg i(VSUP) from=40u to=42u
   echo cuarta range $range vref $&vref_end iref $&iref_end idd $&idd_end
   linearize v(VREF) i(VIREF)
   wrdata wake_$range v(VREF) i(VIREF)

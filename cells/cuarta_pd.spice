@@ -1,7 +1,7 @@
 * cuarta_pd: enable buffer, power-down clamps and IREF isolation
 
 * SPICE names are case-blind, so the buffered enable is en_buf here, never en next to EN
-.subckt cuarta_pd VDD VSS EN en_buf enb_buf vp vpt vn vc vsk vnt VREF iout IREF
+.subckt cuarta_pd VDD VSS EN en_buf enb_buf vp g vpt vn vc vsk vnt VREF iout IREF
 
 * enable buffer, L 1 um against leakage
 XB1P enb_buf EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -12,6 +12,7 @@ XB2N en_buf enb_buf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 p
 * PMOS gate lines to VDD
 * L 2 um, because their leakage into vp shifts the core current (1 nA moves I by about 1%)
 XUVP vp en_buf VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XUG g en_buf VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XUVT vpt en_buf VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * NMOS gate lines and VREF to VSS

@@ -108,9 +108,13 @@ def settle_time(time, signal, start, band):
     width = band * abs(final)
     error = np.abs(signal - final)
 
-    # not settled
-    if np.any(_tail(time, error, start, SETTLED_FRACTION, "settling check") > width):
+    # not settled: the tail must stay in the band and drift by less than a tenth of it, so that the
+    # final value it gives is the settled one
+    tail = _tail(time, signal, start, SETTLED_FRACTION, "settling check")
+    if np.any(np.abs(tail - final) > width):
         raise ValueError(f"signal has not settled within {band:.3%} in the last {SETTLED_FRACTION:.0%} of the record")
+    if tail.max() - tail.min() > 0.1 * width:
+        raise ValueError(f"signal still drifts by more than a tenth of the {band:.3%} band in the last {SETTLED_FRACTION:.0%} of the record")
 
     outside = np.nonzero(error > width)[0]
     if outside.size == 0:
@@ -148,6 +152,33 @@ def ring_pct(time, signal, kick):
 
     excursion = np.max(np.sign(step) * (signal - final))
     return float(100 * max(0.0, excursion) / abs(step))
+
+
+def loop_margins(frequency, ratio):
+    """DC loop gain, unity crossover and phase margin of a return ratio T (negative feedback: T > 0 at DC).
+
+    The phase is unwrapped from the lowest frequency, and the margin is 180 degrees plus the phase at
+    the first crossing of |T| = 1, interpolated in log frequency.
+    """
+    frequency = _finite(frequency, "frequency", MIN_SAMPLES)
+    ratio = np.asarray(ratio, dtype=complex)
+    if ratio.shape != frequency.shape or not np.all(np.isfinite(ratio)):
+        raise ValueError("return ratio must be finite and match the frequencies")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequencies must be positive and rise")
+    dc = ratio[0].real
+    if 1 + dc <= 0:
+        raise ValueError(f"1 + T at DC is {1 + dc:.4g}: the loop is regenerative")
+    magnitude = np.abs(ratio)
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("the return ratio's magnitude does not cross 1 inside the sweep")
+    k = below[0]
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    fraction = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
+    crossover = math.exp(math.log(frequency[k - 1]) + fraction * (math.log(frequency[k]) - math.log(frequency[k - 1])))
+    margin = 180 + phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    return float(dc), float(crossover), float(margin)
 
 
 def error_pct(values, nominal):

@@ -14,6 +14,7 @@ IQ_WINDOW = (4e-6, 40e-6)
 NOMINAL = {0: 1e-6, 1: 4e-6}
 EN_EDGE = 2e-6
 PSRR_FREQUENCY = 1e3
+LOOP_GAIN_MIN = 10
 PSRR_WINDOW = (1.05e-3, 4.05e-3)
 
 
@@ -110,7 +111,15 @@ def func(folder, text):
     if len(rows) != 2 or not all(map(working, rows)):
         return ["func: not in working state"]
     errors = [measure.error_pct([number(row, "iref")], NOMINAL[int(row["range"])]) for row in rows]
-    return [f"vref_v = {number(row, 'vref'):.6g}" for row in rows] + [f"iref_err_pct = {max(errors):.6g}"]
+
+    # one value a run of the 4 uA range's IREF and VREF, for the spread over mismatch samples
+    high = [row for row in rows if row["range"] == "1"]
+    if len(high) != 1:
+        raise ValueError("func needs exactly one record of the 4 uA range")
+    return [f"vref_v = {number(row, 'vref'):.6g}" for row in rows] + [
+        f"iref_err_pct = {max(errors):.6g}",
+        f"iref_untrimmed_ua = {number(high[0], 'iref') * 1e6:.6g}",
+        f"vref_untrimmed_v = {number(high[0], 'vref'):.6g}"]
 
 
 def vtc(folder, text):
@@ -175,12 +184,15 @@ def stab(folder, text):
     if len(other) != len(frequency) or not np.allclose(other, frequency):
         raise ValueError("the two AC runs have different frequencies")
     ratio = return_ratio((v1, i1), (v2, i2))
-    lines = [f"point: return ratio {ratio[0].real:.4f} at {frequency[0]:g} Hz, largest magnitude {np.max(np.abs(ratio)):.4f}"]
-    lines += [f"point: magnitude crosses 1 near {f:.4g} Hz" for f in frequency[1:][np.diff(np.sign(np.abs(ratio) - 1)) != 0]]
-    if ratio[0].real <= -1:
-        return lines + ["stab: the loop's regenerative gain at DC reaches 1"]
-    time, (vp,) = waveform(folder / "stab_kick.txt", 1)
-    return lines + [f"ring_pct = {measure.ring_pct(time, vp, 40e-6):.6g}"]
+
+    # a loop without enough gain, or a regenerative one, gets no figures at all
+    dc = ratio[0].real
+    if 1 + dc <= 0 or dc < LOOP_GAIN_MIN:
+        return [f"stab: DC return ratio {dc:.4g}, not a negative-feedback loop with a gain of {LOOP_GAIN_MIN:g} or more"]
+    dc, crossover, margin = measure.loop_margins(frequency, ratio)
+    time, (gain_node,) = waveform(folder / "stab_kick.txt", 1)
+    return [f"loop_gain = {dc:.6g}", f"crossover_khz = {crossover / 1e3:.6g}", f"phase_margin_deg = {margin:.6g}",
+            f"ring_pct = {measure.ring_pct(time, gain_node, 40e-6):.6g}"]
 
 
 BENCHES = {"func": func, "vtc": vtc, "psrr": psrr, "wake": wake, "idd": idd, "start": start, "stab": stab}

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from cuarta.measure import box_tc_ppm, error_pct, pick_code, read_values, ring_pct, settle_time, step_max_pct
+from cuarta.measure import box_tc_ppm, error_pct, loop_margins, pick_code, read_values, ring_pct, settle_time, step_max_pct
 
 
 def first_order(tau, start, end, initial, final, points=20001):
@@ -300,3 +300,61 @@ def test_pick_tie_goes_to_lower_code():
 def test_pick_unjudgeable_raises(currents, target):
     with pytest.raises(ValueError):
         pick_code(currents, target)
+
+
+def test_settle_time_refuses_a_tail_still_drifting_inside_the_band():
+    # a slow tail inside the band: a final value read from it is not the settled one
+    time = np.linspace(0, 60e-6, 6001)
+    signal = 1 - 0.05 * np.exp(-time / 2e-6) - 0.05 * np.exp(-time / 30e-6)
+    with pytest.raises(ValueError):
+        settle_time(time, signal, 0.0, 0.01)
+
+
+# loop_margins
+
+def two_pole_loop(gain, first, second, points=400):
+    frequency = np.logspace(-2, 8, points)
+    ratio = gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+    return frequency, ratio
+
+
+def test_loop_margins_of_a_known_two_pole_loop():
+    # with the second pole at the gain-bandwidth product, |T| = 1 at 0.786 of it and the margin is 51.8 degrees
+    frequency, ratio = two_pole_loop(1e4, 10.0, 1e5)
+    dc, crossover, margin = loop_margins(frequency, ratio)
+    assert dc == pytest.approx(1e4, rel=1e-3)
+    assert crossover == pytest.approx(0.786 * 1e5, rel=0.01)
+    assert margin == pytest.approx(51.8, abs=0.5)
+
+
+def test_loop_margins_follow_the_gain():
+    # twice the gain moves the crossover up by about 1.4 and takes margin off
+    frequency, ratio = two_pole_loop(2e4, 10.0, 1e5)
+    dc, crossover, margin = loop_margins(frequency, ratio)
+    assert crossover == pytest.approx(1.25e5, rel=0.02)
+    assert margin == pytest.approx(38.7, abs=0.7)
+
+
+def test_loop_margins_unwrap_past_minus_180():
+    # three poles: the phase passes -180 before the crossing, so the margin is negative
+    frequency = np.logspace(0, 8, 600)
+    ratio = 1e3 / (1 + 1j * frequency / 1e3) ** 3
+    _, crossover, margin = loop_margins(frequency, ratio)
+    assert crossover == pytest.approx(1e3 * math.sqrt(1e3 ** (2 / 3) - 1), rel=0.01)
+    assert margin == pytest.approx(180 - 3 * math.degrees(math.atan(math.sqrt(99))), abs=0.5)
+
+
+def test_loop_margins_refuse_regeneration_no_crossing_and_garbage():
+    frequency, ratio = two_pole_loop(1e4, 10.0, 1e5)
+    with pytest.raises(ValueError):
+        loop_margins(frequency, -ratio)
+    with pytest.raises(ValueError):
+        loop_margins(frequency[:50], ratio[:50])
+    garbled = ratio.copy()
+    garbled[10] = np.nan
+    with pytest.raises(ValueError):
+        loop_margins(frequency, garbled)
+    with pytest.raises(ValueError):
+        loop_margins(frequency[::-1], ratio)
+    with pytest.raises(ValueError):
+        loop_margins(frequency, ratio[:-1])

@@ -95,9 +95,17 @@ def test_func_prints_both_ranges_and_the_worse_error(tmp_path):
                        "cuarta range 1 vref 1.05 iref 3.9e-06 idd -1.7e-05")
     lines = post.func(tmp_path, text)
     assert "vref_v = 1.04" in lines and "vref_v = 1.05" in lines
-    assert lines[-1] == "iref_err_pct = 3"
+    assert "iref_err_pct = 3" in lines
+    assert lines[-2:] == ["iref_untrimmed_ua = 3.9", "vref_untrimmed_v = 1.05"]
     swapped = post.func(tmp_path, text.replace("1.03e-06", "1.01e-06").replace("3.9e-06", "4.08e-06"))
-    assert swapped[-1] == "iref_err_pct = 2"
+    assert "iref_err_pct = 2" in swapped
+
+
+def test_func_refuses_two_records_of_one_range(tmp_path):
+    text = record_text("cuarta range 1 vref 1.04 iref 4.03e-06 idd -1.4e-05",
+                       "cuarta range 1 vref 1.05 iref 3.9e-06 idd -1.7e-05")
+    with pytest.raises(ValueError):
+        post.func(tmp_path, text)
 
 
 def test_func_prints_nothing_for_a_dead_core(tmp_path):
