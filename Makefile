@@ -1,10 +1,12 @@
 # cuarta-ref: every view from source, the project's own tests and sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/cuarta.toml
+CORE_CONFIG := signoff/cuarta_core.toml
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
-.PHONY: all check test signoff typical restc sim clean
+.PHONY: all check test signoff typical restc sim layout layout-png clean
 
 all: test
 
@@ -13,8 +15,9 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# both configurations run whole, even when the first fails
+signoff: layout
+	status=0; signoff run $(CORE_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 # the macro at typical: wake from EN, VREF and IREF in both ranges
 typical:
@@ -34,6 +37,18 @@ build/restc/run.log: benches/restc.sp
 	cd build/restc && printf 'set num_threads=1\nset ngbehavior=hsa\n' > .spiceinit && \
 		SPICE_USERINIT_DIR=$$PWD ngspice -b restc.sp > run.log 2>&1
 	grep -E '^(tc|tc27|r27)_' $@
+
+# the core's layout from the kit's device generators, GDS and .mag under build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/cuarta_core.gds
+build/layout/cuarta_core.gds: layout/cuarta_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > magic.log 2>&1 < /dev/null
+	test -s $@ || { tail -20 build/layout/magic.log; false; }
+
+# a small picture of it for the documents
+layout-png: layout
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/cuarta_core.gds doc/cuarta_core_layout.png
 
 clean:
 	rm -rf build spec

@@ -8,10 +8,10 @@ Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE VREF IREF cuarta
 foreach range 0 1
   alterparam rng = $range
   reset
-  tran 20n 200u
-  meas tran vref_end avg v(VREF) from=190u to=200u
-  meas tran iref_end avg i(VIREF) from=190u to=200u
-  meas tran idd_end avg i(VSUP) from=190u to=200u
+  tran 20n 60u
+  meas tran vref_end avg v(VREF) from=56u to=60u
+  meas tran iref_end avg i(VIREF) from=56u to=60u
+  meas tran idd_end avg i(VSUP) from=56u to=60u
   echo cuarta range $range vref $&vref_end iref $&iref_end idd $&idd_end
 end
 .endc

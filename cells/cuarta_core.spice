@@ -49,7 +49,7 @@ XA m g s s sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB d g m s sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends
 
-.subckt cuarta_core VDD VSS VREF vp vpc g gate vn vc vsk
+.subckt cuarta_core VDD VSS VREF vp vpc vpf g gate vn vc vsk
 
 * branch a: two units into Q1
 XPA1 a vp vpc VDD cuarta_core_mirror
@@ -94,19 +94,13 @@ XR3B3 b6 VSS VSS cuarta_core_segment
 * tap comparison: the x copy through MN1 (diode through its cascode) sets vn,
 * MN2 on vn draws from y, and g takes the difference against the y copy
 * MN1 and MN2 at 300 um2 each keep their offset near 0.27 mV (about 1% of I).
-* The copies' gates sit behind a 1 Mohm filter, so that their increments arrive with the PNPs' own lag
-* (about 1 us of transit time). Without it the y copy reaches g before the taps move, and the loop
-* gains a doublet whose slow pole near 30 kHz sets the settling.
+* The copies' gates sit behind a 300 kohm filter, so that their increments arrive with part of the
+* PNPs' own lag (about 1 us of transit time). Without it the y copy reaches g before the taps move and the
+* return ratio flattens near 2 from 40 to 160 kHz. A longer filter (1 Mohm) was cleaner in AC but its own
+* 4 us then showed in every wake-up. The start-up shorts the filter while it pulls.
 XRF1 vp f1 VSS cuarta_core_filter
 XRF2 f1 f2 VSS cuarta_core_filter
-XRF3 f2 f3 VSS cuarta_core_filter
-XRF4 f3 f4 VSS cuarta_core_filter
-XRF5 f4 f5 VSS cuarta_core_filter
-XRF6 f5 f6 VSS cuarta_core_filter
-XRF7 f6 f7 VSS cuarta_core_filter
-XRF8 f7 f8 VSS cuarta_core_filter
-XRF9 f8 f9 VSS cuarta_core_filter
-XRF10 f9 vpf VSS cuarta_core_filter
+XRF3 f2 vpf VSS cuarta_core_filter
 XPX vn vpf vpc VDD cuarta_core_tap
 XMC1 vn vc d1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN1 d1 vn x VSS sky130_fd_pr__nfet_01v8 w=40 l=7.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -131,7 +125,7 @@ XPD3 vp vp vpc VDD cuarta_core_mirror
 XPD4 vp vp vpc VDD cuarta_core_mirror
 
 * VREF readout: follower MN3 (I/2, MN1's current density) holds xr at x,
-* m*I = 4I (eight units) through R4 (12 segments)
+* m*I = 3.5I (seven units) through R4 (12 segments), which puts G where VREF's TC is flattest
 XMC3 VDD vc d3 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN3 d3 vn xr VSS sky130_fd_pr__nfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XPR1 VREF vp vpc VDD cuarta_core_mirror
@@ -141,7 +135,6 @@ XPR4 VREF vp vpc VDD cuarta_core_mirror
 XPR5 VREF vp vpc VDD cuarta_core_mirror
 XPR6 VREF vp vpc VDD cuarta_core_mirror
 XPR7 VREF vp vpc VDD cuarta_core_mirror
-XPR8 VREF vp vpc VDD cuarta_core_mirror
 XR4A VREF r4a VSS cuarta_core_string4
 XR4B r4a r4b VSS cuarta_core_string4
 XR4C r4b xr VSS cuarta_core_string4
@@ -156,7 +149,7 @@ XNCL vcl vcl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58
 XNPC vpc vsk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPPC vpc vpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* sink for m*I plus MN3's I/2, nine units against one
+* sink for m*I plus MN3's I/2, eight units against one
 * Small units, because their gate line vsk must be up before vpc can come down at wake-up.
 XPS vsk vp VDD cuarta_core_selfcascode
 XNSR vsk vsk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -168,18 +161,5 @@ XNS5 xr vsk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 XNS6 xr vsk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNS7 xr vsk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNS8 xr vsk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNS9 xr vsk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wire loads
-CWVP vp VSS 40f
-CWVN vn VSS 20f
-CWVPF vpf VSS 10f
-CWVC vc VSS 20f
-CWVPC vpc VSS 30f
-CWG g VSS 15f
-CWA a VSS 15f
-CWB b VSS 15f
-CWX x VSS 15f
-CWY y VSS 15f
-CWXR xr VSS 15f
 .ends

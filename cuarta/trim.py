@@ -25,7 +25,7 @@ IREF_WORKING = (0.5, 2.0)
 HELD_SUPPLY_ORDER = (1.8, 1.62, 1.95)
 
 # one transient a range for the sweep and one a temperature for the held points
-WAKE = 150e-6
+WAKE = 60e-6
 SWEEP_SLOT, SWEEP_WINDOW = 4e-6, 1e-6
 HELD_SLOT, HELD_WINDOW = 12e-6, 2e-6
 EN_RISE = 2e-6

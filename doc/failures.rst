@@ -76,3 +76,50 @@ eight temperatures in their logs. The first trim search stepped its codes from 4
 was still settling, and read a first step of 2.16% at ss where the array gives 1.79%. The sweep now
 waits 150 us. A wrdata file named ``wake_$range.txt`` failed because ngspice read ``range.txt`` as the
 variable's name.
+
+A doublet in the gain loop from the PNPs' transit time
+------------------------------------------------------
+
+With gain at g (MN2's drain against the y copy, MG and an NMOS mirror into MPD, 1 pF at g), the return ratio
+at the g/gate break had the right sign and a DC value near 2000 at tt, but its magnitude went flat at about
+2 from 40 to 160 kHz before it crossed 1 at 316 kHz (Tian's two injections on the macro with EN held, tt,
+by hand in a scratch deck). The closed loop then kept a slow pole near 30 kHz, and after every start-up the
+core climbed its last 30% with a time constant of 5 to 8 us. Holding g and driving MG's gate with a source
+showed the cause: the taps x and y lag vp by 15 to 25 degrees near 80 kHz, and the lag stayed with ideal
+resistors and with short mirror units, so it is the PNPs' own transit time (about 1 us) at nodes a and b.
+The y copy's increment reaches g at once, so above that pole the tap comparison lost its DC cancellation.
+The fix is a 1 Mohm poly filter (ten W 0.35 um L 100 um segments) on the gate line of the x and y copies
+only, which delays their increments by about as much. The same run then gave a clean single-pole
+response: 126 kHz crossover and 89 degrees of margin at tt.
+
+Start-up on a loop with a gain node
+-----------------------------------
+
+The first cut's start-up pulled vp down and let go once its copy of I passed the release level. With a gain
+node in the loop this failed in three ways, each seen in wake transients of the macro at tt, 1.8 V and the
+4 uA range (scratch deck, by hand):
+
+1. The sense copy was uncascoded, so it released while vpc, the cascode gate of twenty units, was still
+   near VDD and the core's branches carried nothing. The core then overshot and the start-up re-armed. The
+   sense copy is now cascoded on vpc, the cascodes are W 8 L 1 instead of W 16 L 2 (a quarter of the gate
+   area on vpc), the sink units are smaller so vsk comes up first, and the start-up's pull now acts on vpc,
+   which turns every cascode on within a microsecond.
+2. g sat at VDD from power-down, so MG was off and nothing pulled vp once the start-up let go. g is now tied
+   to a replica of MG while the pull is on (DR14), and power-down parks it at VDD.
+3. vn charged from the x copy alone, about 6 to 9 pF from 0.36 uA, which took 10 us and more. While vn was
+   low, MN2 drew too little and g ran up. A limited current now brings vn up while the pull is on.
+
+Three further attempts at a clean release were tried and dropped, each in the same scratch deck: a delayed
+release of g (g held for 1 to 2.5 us after the pull let go) with four replicas of MG, a weaker vn
+pre-charge, and a follower from vc as the pre-charge. Each left vn off its working level at the release,
+which MN2 integrates onto g, and each gave a longer wake (18 to 38 us) than the simple version kept here
+(13.5 us for VREF and 9.8 us for IREF at tt, 1.8 V, 4 uA range).
+
+VREF's TC after the loop change
+-------------------------------
+
+The resistor ratios of the first cut (R4 23 segments with m = 2) carried over as R4 12 segments with m = 4,
+which gave 75.4 ppm/C on the core alone at tt (``vtc_core``, schematic). The follower, sink and copies had
+all changed, so G came out about 0.5 high. Seven VREF copies (m = 3.5) with R4 at 12 segments gave 18.7, 34.2
+and 39.2 ppm/C at tt, ss and ff (``vtc_core`` on the schematic core, by hand), with VREF near 0.916 V. R4 at 10
+segments gave 14.5 ppm/C at tt but VREF at 0.89 V, closer to the 0.8 V edge over mismatch.

@@ -1,7 +1,7 @@
 startup_block: the core's PNP-off range, cuarta_startup's release and re-arm levels, and the start-up cases under a forced mismatch
 
 * Design-time deck. Models, temperature and vdd come from the header, as for the benches.
-* The mismatch is set with alter on the real core's MN2 and on XR3B4, the bottom segment of y's R3,
+* The mismatch is set with alter on the real core's MN2 and on XR3B3, the bottom segment of y's R3,
 * so no copy of the core can go stale here. Only the running part's supply is up.
 
 .param part=1 vp_start=0 sense_start=0 pull_start=0
@@ -13,15 +13,14 @@ VLEVEL vdd_level 0 {vdd}
 .include /work/main/cells/cuarta_pd.spice
 .include /work/main/cells/cuarta.spice
 
-* part 1: vp forced, vpd held at vp through an ammeter, two core units as the meter of I
-* A positive i(VPDA) means MN2 draws more than MP_y gives, so the closed loop would raise I.
+* part 1: vp forced, g held near its working level, two core units as the meter of I
+* A negative i(VGH) means MN2 draws more than the y copy gives, so the closed loop would raise I.
 VDDB vddb 0 {vdd*(part==1)}
 VPF vpf 0 {vdd}
-EPD vpd_held 0 vpf 0 1
-VPDA vpd_held vpd_b DC 0
-XBRK vddb 0 vref_b vpf vpd_b vn_b vc_b vsk_b cuarta_core
-XUB1 meter_b vpf vddb cuarta_core_pu
-XUB2 meter_b vpf vddb cuarta_core_pu
+VGH g_b 0 {(vdd-0.71)*(part==1)}
+XBRK vddb 0 vref_b vpf vpc_b vpff_b g_b g_b vn_b vc_b vsk_b cuarta_core
+XUB1 meter_b vpf vddb cuarta_core_selfcascode
+XUB2 meter_b vpf vddb cuarta_core_selfcascode
 VIB meter_b 0 0.6
 
 * part 2: vp ramped down and back up past the start-up, I from two core units
@@ -29,9 +28,13 @@ VDDL vddl 0 {vdd*(part==2)}
 VDDLM vddl_meter 0 {vdd*(part==2)}
 VENL enl 0 {vdd*(part==2)}
 VPL vpl 0 PWL(0 {vdd} 20u {vdd} 1020u {vdd-1.05} 2020u {vdd})
-XLV vddl 0 enl vpl cuarta_startup
-XUL1 meter_l vpl vddl_meter cuarta_core_pu
-XUL2 meter_l vpl vddl_meter cuarta_core_pu
+* the cascode gate, g and vn of the core stand as sources, which also take the start-up's pulls
+VPCL vpcl 0 {vdd*(part==2)-1.05*(part==2)}
+VGL gl 0 {(vdd-0.71)*(part==2)}
+VNL vnl 0 {0.75*(part==2)}
+XLV vddl 0 enl vpl vpcl vpl gl vnl cuarta_startup
+XUL1 meter_l vpl vddl_meter cuarta_core_selfcascode
+XUL2 meter_l vpl vddl_meter cuarta_core_selfcascode
 VIL meter_l 0 0.6
 
 * part 3: the macro in the bench fixture
@@ -58,20 +61,20 @@ foreach mismatch 1 2 3 4
   reset
   alter @vsup[pwl] = [ 0 0 1 0 ]
   let dv0 = @m.xbrk.xmn2.msky130_fd_pr__nfet_01v8[delvto]
-  let body = @r.xbrk.xr3b4.xr.rbody[resistance]
-  let head = @r.xbrk.xr3b4.xr.rhead[resistance]
-  let length0 = @r.xbrk.xr3b4.xr.rbody[l]*1e6
-  * y's R3 is 22 segments, so 0.2% of it goes onto the bottom segment's body
-  let length3 = length0*(1+0.002*22*(body+2*head)/body)
+  let body = @r.xbrk.xr3b3.xr.x0.rbody[resistance]
+  let head = @r.xbrk.xr3b3.xr.x0.rhead[resistance]
+  let length0 = @r.xbrk.xr3b3.xr.x0.rbody[l]*1e6
+  * y's R3 is 21 segments, so 0.2% of it goes onto the bottom segment's body
+  let length3 = length0*(1+0.002*21*(body+2*head)/body)
   set name = nominal
   if $mismatch = 2
     set name = review
-    alter @r.xbrk.xr3b4.xr.rbody[l] = length3
+    alter @r.xbrk.xr3b3.xr.x0.rbody[l] = length3
     alter @m.xbrk.xmn2.msky130_fd_pr__nfet_01v8[delvto] = dv0-0.2m
   end
   if $mismatch = 3
     set name = review_mn2_weak
-    alter @r.xbrk.xr3b4.xr.rbody[l] = length3
+    alter @r.xbrk.xr3b3.xr.x0.rbody[l] = length3
     alter @m.xbrk.xmn2.msky130_fd_pr__nfet_01v8[delvto] = dv0+0.2m
   end
   if $mismatch = 4
@@ -80,7 +83,7 @@ foreach mismatch 1 2 3 4
   end
   dc VPF $sweep_start $sweep_stop -2m
   let icore = i(VIB)
-  let imbalance = i(VPDA)
+  let imbalance = -i(VGH)
   let peak = vecmax(imbalance)
   let ipeak = vecmax(icore*(imbalance ge peak))
   * working point: the lowest I above the peak where the imbalance turns negative
@@ -163,11 +166,11 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12
 
   * alter after reset, since reset restores every altered value
   let dv0 = @m.xdut.xcore.xmn2.msky130_fd_pr__nfet_01v8[delvto]
-  let body = @r.xdut.xcore.xr3b4.xr.rbody[resistance]
-  let head = @r.xdut.xcore.xr3b4.xr.rhead[resistance]
-  let length0 = @r.xdut.xcore.xr3b4.xr.rbody[l]*1e6
-  let length3 = length0*(1+0.002*22*(body+2*head)/body)
-  alter @r.xdut.xcore.xr3b4.xr.rbody[l] = length3
+  let body = @r.xdut.xcore.xr3b3.xr.x0.rbody[resistance]
+  let head = @r.xdut.xcore.xr3b3.xr.x0.rhead[resistance]
+  let length0 = @r.xdut.xcore.xr3b3.xr.x0.rbody[l]*1e6
+  let length3 = length0*(1+0.002*21*(body+2*head)/body)
+  alter @r.xdut.xcore.xr3b3.xr.x0.rbody[l] = length3
   alter @m.xdut.xcore.xmn2.msky130_fd_pr__nfet_01v8[delvto] = dv0-0.2m
 
   if $case = 2
