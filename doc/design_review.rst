@@ -4,7 +4,8 @@ Design review
 The plan of the macro was read by reviewers who had only the requirements and the plan. They worked
 concrete cases by hand and reported faults they could show. The table keeps each finding with its
 severity, what was done about it and the test or run that now covers it. A second reading of the plan
-later added R1. Where a covering row is still open, ``signoff/pending`` says so.
+later added R1, and the review of the revised core loop added DR12 to DR16. Where a covering row is still
+open, ``signoff/pending`` says so.
 
 .. list-table::
    :header-rows: 1
@@ -47,9 +48,11 @@ later added R1. Where a covering row is still open, ``signoff/pending`` says so.
    * - DR5
      - The core loop is regenerative at DC and need not cross unity, so a phase margin can pass a bad loop.
      - medium
-     - The row is the ringing after a small current step into vp with both outputs loaded. Tian's return
-       ratio is printed beside it and the bench prints no figure when its DC value reaches 1.
-     - ``stab`` (loop_ringing); ``tests/test_post.py`` checks the return ratio on a loop of known gain
+     - The row is the ringing of the gain node g after a small current step out of vp with both outputs
+       loaded. Since the loop has gain (DR12 to DR16) it is a negative-feedback loop, and Tian's return ratio at
+       the g/gate break gives its DC gain, crossover and unwrapped margin beside the ringing.
+     - ``stab`` (loop_ringing, and the project's rows loop_gain and loop_phase_margin) at every corner;
+       ``tests/test_measure.py`` checks the margins on loops of known poles
    * - DR6
      - A start-up that lets go as soon as some current flows can leave the core in its dead zone.
      - medium
@@ -87,8 +90,49 @@ later added R1. Where a covering row is still open, ``signoff/pending`` says so.
        there, and a supply step from 1.95 to 1.62 V can end there.
      - high
      - The start-up's release and re-arm levels are set by a PNP's VEB over a poly string, so they track the
-       PNP-off edge. Measured on the core (``doc/startup.rst``): release 0.82 to 0.90 uA and re-arm 0.73 to
-       0.80 uA, against PNP-off tops of 0.37 to 0.46 uA and working currents of 1.18 to 1.54 uA at tt, ss and ff.
+       PNP-off edge. With the gain loop the start-up also ties g to a replica of MG while it pulls, so the
+       loop leaves the PNP-off range from its working level. The levels measured again on the new loop are in
+       ``doc/startup.rst``.
      - ``start``: partial states, the supply step and EN toggled at every corner and on 20 mismatch samples
        (startup, startup_mismatch). The forced-mismatch starts from 0.1 to 0.6 uA run by hand in
        ``benches/blocks/startup_block.sp`` and are listed in ``signoff/pending``.
+   * - DR12
+     - With g on MN1's drain the x copy's increment reaches g at once while MN1's cancelling increment comes
+       through vn, so above the vn pole the loop's sign flips: a right-half-plane zero near 30 to 40 kHz.
+     - high
+     - g is MN2's drain against the y copy, so the copy's fast increment and MN2's delayed one push g the same
+       way, and MG with an NMOS mirror into vp's diode keeps the sign. The simulation then showed a second
+       effect: the PNPs' transit time (about 1 us) delays the taps, which left a doublet near 30 kHz. A
+       300 kohm filter on the tap copies' gate line takes it out (``doc/failures.rst``).
+     - ``stab`` at every corner (loop_gain, loop_phase_margin, loop_ringing); wake_vref, wake_iref
+   * - DR13
+     - At the matched sizes vp carries 24 to 30 pF, and MPD at 1.5 uA puts the vp pole at 50 to 60 kHz.
+     - high
+     - s = 0.25, so only the x and y copies are large (288 um2 each, three W 6 L 16 in series); every other
+       unit is W 4 L 16 with a W 8 L 1 cascode, and MPD is four units (2I). The loop's crossover sits at
+       126 to 210 kHz with 72 to 90 degrees of margin (``stab``, tt, schematic runs while designing).
+     - ``stab`` (crossover and margin printed at every corner), wake, iref_trimmed_mismatch
+   * - DR14
+     - The gain node starts far from its working level: power-down holds g at a rail and the start-up's
+       current flows in MPD, so g needs tens of us and the start-up chatters.
+     - high
+     - While it pulls, the start-up ties g to a replica of MG carrying its pull current, pre-charges vn,
+       pulls vpc down so that the cascodes conduct, and shorts the copies' filter. Power-down parks g at VDD.
+       The sense copy is cascoded on vpc, so it releases only once the core's branches carry current.
+     - ``start`` (every case, every corner, 20 samples) and ``wake``
+   * - DR15
+     - The untrimmed spread did not fit the trim span at ss: the budget left out the trim path, branch a
+       against b and the MN1 to MN2 offset, and the crossings widen the span the codes must cover.
+     - medium
+     - The missing lines are in the budget, MN1 and MN2 are 300 um2 each, the nominal code is centred
+       between the low and high resistor corners, and the untrimmed spread is a row of its own.
+     - iref_trimmed_mismatch at tt, ss and ff; iref_untrimmed_sigma and vref_untrimmed_sigma (20 samples at
+       tt); the crossings run (``doc/crossings.rst``)
+   * - DR16
+     - With gain the DC return ratio is large and positive, so a guard that stops at a regenerative ratio
+       of 1 checks neither gain nor margin.
+     - low
+     - The break is at MG's gate, where the loop is one-way. Tian's T is positive for negative feedback,
+       the bench prints no figure when 1 + T at DC is 0 or less or T at DC is below 10, and otherwise prints the
+       DC gain, the crossover and the margin at the first unity crossing of the unwrapped phase.
+     - ``stab`` at every corner; ``tests/test_measure.py`` (loop_margins)

@@ -15,8 +15,8 @@ VLEVEL vdd_level 0 {vdd}
 * part 1: the two blocks alone, EN low, their lines left to their own pulls
 VDDA vdda 0 {vdd*(part==1)}
 VENA en_alone 0 0
-XPDA vdda 0 en_alone en_a enb_a vp_a vpt_a vn_a vc_a vsk_a vnt_a vref_a iout_a iref_a cuarta_pd
-XSTA vdda 0 en_a vp_a cuarta_startup
+XPDA vdda 0 en_alone en_a enb_a vp_a g_a vpt_a vn_a vc_a vsk_a vnt_a vref_a iout_a iref_a cuarta_pd
+XSTA vdda 0 en_a vp_a vpc_a vp_a g_a vn_a cuarta_startup
 XNLA iref_a iref_a 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * parts 2 and 3: the macro in the bench fixture, its supply current through VIDD

@@ -3,6 +3,8 @@ trim_block: cuarta_trim alone, every code in both ranges, load shift and power-d
 * Design-time deck. Models, temperature and vdd come from the header, as for the benches.
 * A diode-connected copy of the core's PMOS unit stands in for the core here only. It carries
 * 0.70 uA, the current of one core unit at tt in cells/cuarta_core.spice.
+* For mismatch samples the header loads tt_mm and sets .option seed; `set code16_only` in .spiceinit
+* then stops the deck after code 16 in both ranges.
 
 .param code=16 rng=0 shift=0 pd_vp=0 pd_lines=0 wake=0
 .include ../../cells/cuarta_trim.spice
@@ -14,8 +16,14 @@ trim_block: cuarta_trim alone, every code in both ranges, load shift and power-d
 VDD VDD 0 {vdd}
 
 * stand-in for the core on a separate supply
+* Its mult only divides the kit's threshold mismatch (the devices ignore it otherwise), so vp is the same
+* in every mismatch sample and the spread of IREF is the trim path's own, feed copy included.
+.subckt standin_unit d g s
+XA m g s s sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1e8
+XB d g m s sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1e8
+.ends
 VDDS vdds 0 {vdd}
-XST vp vp vdds cuarta_trim_pu
+XST vp vp vdds standin_unit
 IST vp 0 {0.70u*(1-pd_vp)}
 
 * power-down: vp to VDD, and vpt and vnt pulled as cuarta_pd does
@@ -47,6 +55,11 @@ set num_threads=1
 option noinit
 
 * every code, both ranges, each point taken at the end of 1 us of transient
+if $?code16_only
+  set codes = ( "16" )
+else
+  set codes = ( "00" "01" "02" "03" "04" "05" "06" "07" "08" "09" "10" "11" "12" "13" "14" "15" "16" "17" "18" "19" "20" "21" "22" "23" "24" "25" "26" "27" "28" "29" "30" "31" )
+end
 set step_max = 0
 foreach r 0 1
   if $r = 0
@@ -55,7 +68,7 @@ foreach r 0 1
     set rname = range4
   end
   set previous = 0
-  foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  foreach code $codes
     alterparam rng=$r
     alterparam code=$code
     reset
@@ -90,6 +103,9 @@ foreach r 0 1
     end
     set previous = "$&iend"
   end
+end
+if $?code16_only
+  quit
 end
 echo step_max_pct = $step_max
 
@@ -135,7 +151,7 @@ let ratio = ir/ir[0]
 meas dc headroom_iout_v find v(iout) when ratio=0.997 cross=1
 echo headroom_iout_v = $&headroom_iout_v
 
-* wake of vnt and vpt at code 16 with vp already settled, to within 2%
+* wake of vnt and vpt at code 16 with vp already settled: last time IREF is outside 1% and 2% of its final value
 alterparam code=16
 alterparam wake=1
 foreach r 0 1
@@ -149,10 +165,12 @@ foreach r 0 1
   tran 20n 41u
   let ir = i(VIREF)
   meas tran final avg ir from=38u to=40u
+  let outside = abs(ir-final)/final gt 0.01
+  let wake_us = (vecmax(time*outside)-1u)*1e6
+  echo wake_{$rname}_1pct_us = $&wake_us
   let outside = abs(ir-final)/final gt 0.02
-  let last_outside = vecmax(time*outside)-1u
-  let wake_us = last_outside*1e6
-  echo wake_{$rname}_us = $&wake_us
+  let wake_us = (vecmax(time*outside)-1u)*1e6
+  echo wake_{$rname}_2pct_us = $&wake_us
 end
 alterparam wake=0
 

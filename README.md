@@ -1,30 +1,34 @@
 # cuarta-ref
 
 cuarta-ref is a duty-cycled reference macro for SKY130 sensor chips. One opamp-less bandgap core gives a
-reference voltage VREF near 1.06 V and, through a five-bit trim array, a reference current IREF of 1 uA or
+reference voltage VREF near 0.91 V and, through a five-bit trim array, a reference current IREF of 1 uA or
 4 uA. Both are meant to be ready within 20 us of EN, so a front end that sleeps between samples can wake
 its bias from one block. The core merges the modified load of the paper "Low Voltage CMOS Bandgap
 References with Temperature Compensated Reference Current Output" (Section 5) into the bandgap core, which
 gives VREF and IREF separate temperature compensation.
 
 Supply is 1.62 to 1.95 V and temperature 0 to 70 C. Everything here is transistor-level SPICE on the
-kit's sky130 models, simulated in ngspice.
+kit's sky130 models, simulated in ngspice. The core is drawn in Magic from the kit's device generators
+(`layout/cuarta_core.tcl`), and every bench of the macro simulates its extracted netlist.
+
+![The drawn core](doc/cuarta_core_layout.png)
 
 ## Block diagram
 
 ```
             VDD
              |
-   EN --> [cuarta_pd] -- en_buf/enb_buf --> clamps on vp, vpt (to VDD) and vn, vc, vsk, vnt, VREF (to VSS)
+   EN --> [cuarta_pd] -- en_buf/enb_buf --> clamps on vp, g, vpt (to VDD) and vn, vc, vsk, vnt, VREF (to VSS)
              |                 |
-             |           [cuarta_startup] -- pulls vp down while the core current is low
+             |           [cuarta_startup] -- sets g, vn and vpc while the core current is low
              |                 |
              |   vp    +---------------------------------------------+
              +-------> | cuarta_core                                  |
              |         |  PMOS copies on vp, Q1 (1 unit) and R1 + Q2  |
              |         |  (8 units), strings R2 + R3 tapped at x, y,  | --> VREF (5 pF load)
              |         |  tap copies s*I into x (MN1) and y (MN2),    |
-             |         |  MP_y diode closes the loop on vp,           |
+             |         |  gain node g (MN2 against the y copy), MG    |
+             |         |  and an NMOS mirror into vp's diode MPD,     |
              |         |  follower MN3 and R4 for VREF                |
              |         +---------------------------------------------+
              |   vp
@@ -88,7 +92,12 @@ Run the macro at typical, waking from EN and printing VREF and IREF in both rang
 
     make typical
 
-Run the project's own tests and the whole sign-off (this is what CI runs, through `.ci/run`):
+Draw the core (GDS under `build/layout/`) and render its picture:
+
+    make layout layout-png
+
+Run the project's own tests, draw the core and run the whole sign-off of the drawn core and of the macro
+(this is what CI runs, through `.ci/run`):
 
     make check
 
@@ -102,7 +111,8 @@ One bench at one corner while designing, for example the wake-up at the slow cor
 |---|---|
 | `cells/` | one block a file as a SPICE subcircuit, and the macro netlist `cuarta.spice` above them |
 | `benches/` | ngspice decks, one for each sign-off bench, their shared fixture, and design-time decks in `blocks/` |
+| `layout/` | `cuarta_core.tcl`, the Magic script that draws the core; `make layout` writes its GDS under `build/` |
 | `cuarta/` | Python: bench post-processing, measures, an ngspice session and the trim search |
 | `tests/` | pytest tests of the Python code, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the list of open items |
+| `signoff/` | the sign-off configurations of the macro and of the drawn core, the copies of the locked limits and the list of open items |
 | `doc/` | the design review table, the start-up and resistor notes, and the design failures met so far |
