@@ -17,7 +17,7 @@ IKICK vp 0 PWL(0 0 40u 0 40.01u {kick})
 .nodeset v(vp)={vdd-0.85} v(vn)=0.9 v(vc)=1.1 v(VREF)=1.05 v(en_buf)={vdd}
 
 .control
-tran 10n 80u 0 10n
+tran 50n 80u 0 50n
 let level = v(vsup0)[0]
 set supply = "$&level"
 meas tran vref_end avg v(VREF) from=38u to=40u

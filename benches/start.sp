@@ -12,7 +12,7 @@ Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE VREF IREF cuarta
 * EN from zero current
 alterparam vp_start = 1.8
 reset
-tran 20n 40u
+tran 100n 40u
 let level = v(vsup0)[0]
 set supply = "$&level"
 meas tran vref_end avg v(VREF) from=38u to=40u
@@ -22,7 +22,7 @@ echo cuarta case en_step vref $&vref_end idd $&idd_end
 * EN low for 1 us
 reset
 alter @VEN[pwl] = [ 0 0 2u 0 2.02u $supply 30u $supply 30.02u 0 31u 0 31.02u $supply ]
-tran 20n 70u
+tran 100n 70u
 meas tran vref_end avg v(VREF) from=68u to=70u
 meas tran idd_end avg i(VSUP) from=68u to=70u
 echo cuarta case en_toggle vref $&vref_end idd $&idd_end
@@ -33,7 +33,7 @@ foreach drop 0.55 0.65 0.75
   alterparam vp_start = $&vp_partial
   reset
   alter @VEN[pwl] = [ 0 $supply 1 $supply ]
-  tran 20n 40u
+  tran 100n 40u
   meas tran vref_end avg v(VREF) from=38u to=40u
   meas tran idd_end avg i(VSUP) from=38u to=40u
   echo cuarta case partial_$drop vref $&vref_end idd $&idd_end
@@ -43,7 +43,7 @@ end
 alterparam vp_start = 0
 reset
 alter @VSUP[pwl] = [ 0 0 10u $supply 1 $supply ]
-tran 20n 60u
+tran 100n 60u
 meas tran vref_end avg v(VREF) from=58u to=60u
 meas tran idd_end avg i(VSUP) from=58u to=60u
 echo cuarta case ramp_10us vref $&vref_end idd $&idd_end
@@ -67,7 +67,7 @@ alterparam vp_start = 1.95
 reset
 alter @VSUP[pwl] = [ 0 1.95 40u 1.95 41u 1.62 2 1.62 ]
 alter @VEN[pwl] = [ 0 0 2u 0 2.02u 1.95 40u 1.95 41u 1.62 2 1.62 ]
-tran 20n 90u
+tran 100n 90u
 meas tran vref_end avg v(VREF) from=88u to=90u
 meas tran idd_end avg i(VSUP) from=88u to=90u
 echo cuarta case vdd_step vref $&vref_end idd $&idd_end

@@ -9,7 +9,7 @@ Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE VREF IREF cuarta
 foreach celsius 0 10 20 30 40 50 60 70
   reset
   option temp = $celsius
-  tran 20n 60u
+  tran 200n 60u
   meas tran vref_end avg v(VREF) from=56u to=60u
   meas tran iref_end avg i(VIREF) from=56u to=60u
   meas tran idd_end avg i(VSUP) from=56u to=60u

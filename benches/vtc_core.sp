@@ -18,7 +18,7 @@ XCL4 VREF 0 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 foreach celsius 0 10 20 30 40 50 60 70
   reset
   option temp = $celsius
-  tran 20n 40u
+  tran 200n 40u
   meas tran vref_end avg v(VREF) from=36u to=40u
   meas tran idd_end avg i(VSUP) from=36u to=40u
   echo cuarta temp $celsius vref $&vref_end idd $&idd_end

@@ -8,7 +8,7 @@ Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE VREF IREF cuarta
 foreach range 0 1
   alterparam rng = $range
   reset
-  tran 10n 42u 0 10n
+  tran 50n 42u 0 50n
   meas tran vref_end avg v(VREF) from=40u to=42u
   meas tran iref_end avg i(VIREF) from=40u to=42u
   meas tran idd_end avg i(VSUP) from=40u to=42u

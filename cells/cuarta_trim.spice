@@ -7,9 +7,9 @@ XB d g m s sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.5
 .ends
 
 * NMOS unit on vnt, 0.35 uA
-* Narrow and long, so it runs in strong inversion, where its matching is set by L rather than area
-* (two L 16 halves, since the kit's models fail above L 20). That halves the gate area on vnt.
-* The cascode half (W/L 500 times the long half's) holds the legs' current while their drains follow VDD on vpt.
+* Narrow and long, so it runs in strong inversion, where its match follows L rather than gate area,
+* and vnt charges quickly at wake-up. Two L 16 halves, since the kit's models fail above L 20.
+* The cascode half (W/L 500 times the long part's) holds the legs' current while their drains follow VDD.
 .subckt cuarta_trim_nmos_unit d g s
 XA1 m1 g s s sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XA2 m2 g m1 s sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -59,7 +59,7 @@ XRN range_low RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 * legs: four units (1.4 uA) always on, two more with RANGE (2.1 uA in the 4 uA range)
 * The fixed leg's switch has its gate on VDD so that both legs see the same drain voltage.
 * The 1 uA range keeps 2/3 of the legs' current rather than 1/4, since that current slews vpt at wake-up;
-* the vpt diode switches instead (101 units against 38) to keep the 4:1 ratio.
+* the vpt diode switches instead (98 units against 37) to keep the 4:1 ratio.
 XSLF vpt VDD leg_fixed VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNL1 leg_fixed vnt VSS cuarta_trim_nmos_unit
 XNL2 leg_fixed vnt VSS cuarta_trim_nmos_unit
@@ -69,19 +69,19 @@ XSLR vpt RANGE leg_range VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 p
 XNL5 leg_range vnt VSS cuarta_trim_nmos_unit
 XNL6 leg_range vnt VSS cuarta_trim_nmos_unit
 
-* vpt diode: 38 units always, 63 more in the 1 uA range (101 units)
-* Code 16 is 72 units, so IREF at code 16 is 72/101 of 1.4 uA and 72/38 of 2.1 uA.
+* vpt diode: 37 units always, 61 more in the 1 uA range (98 units)
+* Code 16 is 72 units, so IREF at code 16 is 72/98 of 1.4 uA and 72/37 of 2.1 uA, about 3% above nominal
+* at tt. That centres the codes' span between the low and high sheet-resistance corners.
 XPD1 vpt vpt VDD cuarta_trim_array_16
 XPD2 vpt vpt VDD cuarta_trim_array_16
 XPD3 vpt vpt VDD cuarta_trim_array_4
-XPD4 vpt vpt VDD cuarta_trim_array_2
+XPD4 vpt vpt VDD cuarta_trim_array_unit
 XPS1 diode_low vpt VDD cuarta_trim_array_16
 XPS2 diode_low vpt VDD cuarta_trim_array_16
 XPS3 diode_low vpt VDD cuarta_trim_array_16
 XPS4 diode_low vpt VDD cuarta_trim_array_8
 XPS5 diode_low vpt VDD cuarta_trim_array_4
-XPS6 diode_low vpt VDD cuarta_trim_array_2
-XPS7 diode_low vpt VDD cuarta_trim_array_unit
+XPS6 diode_low vpt VDD cuarta_trim_array_unit
 XSD diode_low range_low vpt VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * base, 56 units

@@ -32,7 +32,7 @@ EN_RISE = 2e-6
 EDGE = 20e-9
 GUARD = 100e-9
 SUPPLY_EDGE = 1e-6
-STEP = 50e-9
+STEP = 200e-9
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 DUT = "Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE VREF IREF cuarta"
