@@ -88,9 +88,11 @@ core climbed its last 30% with a time constant of 5 to 8 us. Holding g and drivi
 showed the cause: the taps x and y lag vp by 15 to 25 degrees near 80 kHz, and the lag stayed with ideal
 resistors and with short mirror units, so it is the PNPs' own transit time (about 1 us) at nodes a and b.
 The y copy's increment reaches g at once, so above that pole the tap comparison lost its DC cancellation.
-The fix is a 1 Mohm poly filter (ten W 0.35 um L 100 um segments) on the gate line of the x and y copies
-only, which delays their increments by about as much. The same run then gave a clean single-pole
-response: 126 kHz crossover and 89 degrees of margin at tt.
+The fix is a poly filter on the gate line of the x and y copies only, which delays their increments by
+about as much. With 1 Mohm (ten W 0.35 um L 100 um segments) the same run gave a clean single-pole
+response, 126 kHz crossover and 89 degrees of margin at tt. In the wake-up, though, the filter's own time
+constant against the copies' gate area (3 to 5 us) showed as a slow tail, so the filter is now three
+segments (300 kohm, 210 kHz and 72 degrees at tt) and the start-up shorts it while it pulls.
 
 Start-up on a loop with a gain node
 -----------------------------------
@@ -123,3 +125,28 @@ which gave 75.4 ppm/C on the core alone at tt (``vtc_core``, schematic). The fol
 all changed, so G came out about 0.5 high. Seven VREF copies (m = 3.5) with R4 at 12 segments gave 18.7, 34.2
 and 39.2 ppm/C at tt, ss and ff (``vtc_core`` on the schematic core, by hand), with VREF near 0.916 V. R4 at 10
 segments gave 14.5 ppm/C at tt but VREF at 0.89 V, closer to the 0.8 V edge over mismatch.
+
+Slow end of the wake-up
+-----------------------
+
+After the changes above the wake rows are met at the three sign-off corners, but the last few percent of
+the core current still settle with a time constant of 5 to 8 us, and a kick into vp shows a 15% tail with
+that time constant even in small signal (``stab`` at tt and at the crossings). Three more attempts were
+tried and dropped, each in scratch decks of the macro at tt, ff and ss: 3 pF more on vn (its closed-loop
+response looked cleaner, but the margin fell to 42 degrees and the wake grew to 22 to 33 us), a booster of
+two or three core units on vn instead of the PMOS pre-charge (18 to 23 us), and a 0.7 pF MIM at g
+(22.4 us at ff and 1.62 V against 21.4 us). At the crossing ff, 70 C, 1.62 V with high resistors the VREF
+wake is 22.7 us (``doc/crossings.rst``).
+
+Untrimmed spread of IREF
+------------------------
+
+The first cut's spread was 6.4% (sigma over 20 samples at tt). Attempt 1 gave the x and y copies 288 um2
+each, MN1 and MN2 300 um2 each and s = 0.25 (the revised budget): 2.31% on the schematic core with the
+first trim array (``signoff sim signoff/cuarta.toml func --corner tt --samples 20``). Attempt 2 resized the
+trim path, whose own spread fell from about 1.4% to 0.9% (``doc/trim.rst``), but with the extracted core
+the macro's spread came out at 2.73% (2.80% with code 16 centred 3% high, in the whole sign-off run),
+above the 2.5% budget. With 20 samples the estimate of a sigma is
+itself uncertain by about 16%, so the two runs differ by less than their noise. The largest remaining
+terms are the x and y copies and MN1 against MN2, whose areas also set the vn and vp poles. The row stays
+in ``signoff/pending``.

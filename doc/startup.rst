@@ -105,7 +105,8 @@ Part 3 of the same deck runs the macro with the review mismatch applied to the r
 the bottom segment of y's R3: an EN step, EN low for 1 us, zero current with EN high, partial states at
 0.1, 0.3, 0.5 and 0.6 uA starting with the start-up released, and at 0.3 uA engaged, supply ramps of 10 us
 and 1 ms with EN high, a ramp that lingers at 1.0 to 1.4 V for 500 us, and a supply step from 1.95 to
-1.62 V. REVIEWCASE
+1.62 V. Every case that ran ended with the pull off and VREF at 0.909 to 0.912 V 40 us after its event:
+all twelve at tt and ss, and eleven at ff, where the run was stopped before the supply step.
 
 The wake-up itself is measured by the ``wake`` bench. With the start-up above, VREF is within 1% of its
 settled value 10.7 to 19.8 us after EN at the three sign-off corners and supplies (schematic core,

@@ -49,37 +49,48 @@ kit's sky130 models, simulated in ngspice. The core is drawn in Magic from the k
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/cuarta.toml` of the schematic (estimated
-wire loads, no layout yet) at the commit that added this table, at the corners tt (1.8 V, 27 C), ss (1.62 V,
-0 C, high resistors and capacitors) and ff (1.95 V, 70 C, low). Each is the worst over the corners, supplies
-and, where a row has them, 20 fixed-seed mismatch samples at tt. None comes from a model or an extracted
-layout yet. Open rows are listed with their reasons in `signoff/pending`.
+The figures below come from one whole `signoff run signoff/cuarta.toml` (run through `.ci/run` on a clean
+clone of the commit that added this table), at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C, high resistors
+and capacitors) and ff (1.95 V, 70 C, low), with the wake, PSRR and start rows also at the other supplies.
+The core is the extracted netlist of its drawn layout (capacitance only) and the start-up, trim array and
+power-down block are schematics with estimated wire loads. Each figure is the worst over the corners,
+supplies and, where a row has them, the 20 fixed-seed mismatch samples. None comes from a model. Open rows
+are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| VREF after wake-up, tt | 0.8 to 1.2 V | 0.994 V | tt | met |
-| IREF error at code 16, tt | 5% | 0.21% | tt | met |
-| VREF after wake-up | 0.8 to 1.2 V | 0.993 to 0.994 V | every corner | met |
-| VREF temperature coefficient, 0 to 70 C | 75 ppm/C (stretch 45) | 11.5 ppm/C | ss | met |
-| VREF rejection at 1 kHz, 1.62 V | 40 dB | 35.7 dB | ff | open |
-| IREF temperature coefficient after trim, 1 uA | 150 ppm/C | 54.9 ppm/C | ss | met |
-| IREF temperature coefficient after trim, 4 uA | 150 ppm/C | 56.1 ppm/C | ss | met |
-| IREF error after trim, supply and temperature | 5% | 1.22% | ff | met |
-| the same, mismatch | 5% | 2.11% | tt sample 19 | met |
-| IREF error at code 16 before trim (reported) | none | 0.21% (tt) to 15.7% (ff) | | reported |
-| Largest trim step | 2% | 1.79% | ss | met |
-| EN to VREF within 1% | 20 us (stretch 5) | 45.8 us | ff, 1.62 V | open |
-| EN to IREF within 2% | 20 us (stretch 5) | 40.9 us | ff, 1.62 V | open |
-| Active supply current less IREF, 4 uA range | 24 uA | 12.2 uA | tt | met |
-| Power-down supply current | 200 nA | 1.14 nA | ff | met |
-| VREF after every start-up case | 0.8 to 1.2 V | 0.977 V | ff | met |
-| the same, mismatch | 0.8 to 1.2 V | 0.854 V | tt sample 19 | met |
-| Ringing after a current kick into vp | 20% | 0.075% | ff | met |
+| VREF after wake-up, tt | 0.8 to 1.2 V | 0.909 V | tt | met |
+| IREF error at code 16, tt | 5% | 3.5% | tt | met |
+| VREF after wake-up | 0.8 to 1.2 V | 0.909 to 0.911 V | every corner | met |
+| VREF temperature coefficient, 0 to 70 C | 75 ppm/C (stretch 45) | 45.6 ppm/C | ff | met (stretch missed) |
+| the same, mismatch | 75 ppm/C | 63.3 ppm/C | tt sample 20 | met |
+| VREF rejection at 1 kHz, 1.62 V | 40 dB | 43.7 dB | ff | met |
+| IREF temperature coefficient after trim, 1 uA | 150 ppm/C | 76.2 ppm/C | ff | met |
+| IREF temperature coefficient after trim, 4 uA | 150 ppm/C | 71.0 ppm/C | ff | met |
+| IREF error after trim, supply and temperature | 5% | 1.42% | ss | met |
+| the same, mismatch at tt, ss and ff | 5% | 1.81% | ss sample 20 | met |
+| IREF error at code 16 before trim (reported) | none | 3.5% (tt) to 20.5% | | reported |
+| Largest trim step | 2% | 1.79% | ff | met |
+| EN to VREF within 1% | 20 us (stretch 5) | 20.2 us | ss, 1.8 V | open |
+| EN to IREF within 2% | 20 us (stretch 5) | 16.6 us | ss, 1.8 V | met (stretch missed) |
+| Active supply current less IREF, 4 uA range | 24 uA | 19.0 uA | tt | met |
+| Power-down supply current | 200 nA | 2.7 nA | ff | met |
+| VREF after every start-up case | 0.8 to 1.2 V | 0.909 V | tt | met |
+| the same, mismatch | 0.8 to 1.2 V | 0.863 V | tt sample 20 | met |
+| Ringing after a current kick into vp | 20% | 0.001% | ss | met |
 | Model against transistors on IREF | 2% | not built | | open |
+| Core loop gain at DC (project row) | at least 10 | 127 | ff | met |
+| Core loop phase margin (project row) | at least 45 deg | 73.3 deg | ss | met |
+| IREF spread at code 16, sigma over mean (project row) | 2.5% | 2.80% | tt, 20 samples | open |
+| VREF spread after wake-up, sigma over mean (project row) | 2.5% | 2.33% | tt, 20 samples | met |
+| VREF TC of the drawn core alone (`signoff/cuarta_core.toml`) | 75 ppm/C | 47.5 ppm/C | ff | met |
 
-The core loop's return ratio at the vpd/vp break is -0.86 to -0.87 at DC in the same run (`stab`), with
-no magnitude crossing of 1. The resistor TC that set the core's ratios is in `doc/restc.rst`, and the
-start-up's release and re-arm levels are in `doc/startup.rst`.
+The drawn core passes DRC (Magic's full rules and the kit's KLayout deck) and LVS in
+`signoff/cuarta_core.toml`, whose two planted faults (one Q2 emitter open, Q2 of seven units) are caught.
+The loop's crossover lies between 134 and 267 kHz over the corners and crossings. The resistor TC that set
+the core's ratios is in `doc/restc.rst`, the start-up's levels in `doc/startup.rst`, the trim array in
+`doc/trim.rst`, the crossings of the ranges in `doc/crossings.rst` and the review table in
+`doc/design_review.rst`.
 
 ## Getting started
 
