@@ -81,6 +81,7 @@ Every block works at every crossing, and every row that applies is met except th
 point from below, and the last 10% of I takes about 20 us, the slow end of the loop's large-signal settling
 described in ``doc/failures.rst``. That case is listed in ``signoff/pending``. The untrimmed IREF spans
 -7.5% to +24% over the crossings, which the codes (0.78 to 1.21 of code 16) still cover, but only with 2.6%
-to spare at the low-resistance corners. The nominal code sits 2 to 3% off the centre of the span between
-the resistor corners. These runs were made before the trim array's final sizes, so the trim lines hold for
-the array as it was then.
+to spare at the low-resistance corners. These runs were made with the first trim array, whose code 16 sat
+6% above nominal at tt. The trim array was then resized (``doc/trim.rst``) and its code 16 moved to 3% above
+nominal. Scaled from these runs, that puts the low- and high-resistance crossings near +21% and -10% and leaves 5 to 8% of the
+span on each side. The crossings were not run again after that change.

@@ -50,7 +50,7 @@ kit's sky130 models, simulated in ngspice. The core is drawn in Magic from the k
 ## Results
 
 The figures below come from one whole `signoff run signoff/cuarta.toml` (run through `.ci/run` on a clean
-clone of the commit that added this table), at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C, high resistors
+clone of commit 829d581, whose circuits and benches are those of this table's commit), at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C, high resistors
 and capacitors) and ff (1.95 V, 70 C, low), with the wake, PSRR and start rows also at the other supplies.
 The core is the extracted netlist of its drawn layout (capacitance only) and the start-up, trim array and
 power-down block are schematics with estimated wire loads. Each figure is the worst over the corners,
