@@ -158,3 +158,21 @@ def test_start_prints_every_case_once_awake(tmp_path):
     figures = [line for line in post.start(tmp_path, text) if line.startswith("vref_v")]
     assert figures == ["vref_v = 1.05", "vref_v = 0.26"]
     assert not any(line.startswith("vref_v") for line in post.start(tmp_path, text.replace("vref 1.05", "vref 0.01")))
+
+
+def write_tian(folder, gain):
+    """The two AC runs of the stab bench for a flat loop of return ratio gain / 2e-6, written as ngspice's wrdata."""
+    frequency = np.logspace(0, 6, 61)
+    for name, run in zip(("stab_tian_v.txt", "stab_tian_i.txt"), probe_runs(1e-6, 1e-6, gain)):
+        vx, current = (np.full_like(frequency, value) for value in run)
+        zero = np.zeros_like(frequency)
+        np.savetxt(folder / name, np.column_stack([frequency, vx, zero, frequency, current, zero]))
+
+
+@pytest.mark.parametrize("gain", [-3e-6, 1e-5])
+def test_stab_prints_nothing_for_a_regenerative_or_weak_loop(tmp_path, gain):
+    # T = -1.5 (regenerative) and T = 5 (below the gain of 10): no figure, so the row fails as unmeasured
+    write_tian(tmp_path, gain)
+    text = record_text("cuarta vref 0.91 iref 4.1e-06 idd -2.3e-05", "cuarta op_vref 0.91")
+    lines = post.stab(tmp_path, text)
+    assert lines and not any("=" in line for line in lines)
