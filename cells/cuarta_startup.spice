@@ -72,9 +72,9 @@ XIDN pull sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.
 * pull-down on vpc, three L 12 in series limit it to about 1.6 uA (1.1 at ss, 2 at ff)
 * The sense copy is cascoded on vpc, so the cell releases only once the core's cascodes conduct.
 * Pulling vpc low while engaged turns them on within a microsecond of EN.
-XMPD1 vpc pull pm1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPD2 pm1 pull pm2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPD3 pm2 pull mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPD1 vpc pullbuf pm1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPD2 pm1 pullbuf pm2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPD3 pm2 pullbuf mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMEN mid en VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gain node: while the pull is on, g is tied to a replica of the core's MG carrying the pull's
@@ -84,9 +84,14 @@ XSGN g pull grep VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 XSGP g pull_b grep VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIPP pull_b pull VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIPN pull_b pull VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMGD1 grep pull gm1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMGD2 gm1 pull gm2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMGD3 gm2 pull gmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pullbuf drives the gates of both L 12 chains (30 um2), which the long-L decision inverter alone
+* brought down in about a microsecond; with the buffer the release edge is crisp and the core's state at
+* release varies less from one supply to the next
+XIBP pullbuf pull_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIBN pullbuf pull_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMGD1 grep pullbuf gm1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMGD2 gm1 pullbuf gm2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMGD3 gm2 pullbuf gmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMGEN gmid en VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tap copies' filter shorted while the pull is on
@@ -104,6 +109,7 @@ XVN3 vn pull_b vn2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.4
 CWG gate VSS 5f
 CWS sense VSS 5f
 CWP pull VSS 5f
+CWB pullbuf VSS 10f
 CWD degen VSS 5f
 CWH hyst VSS 10f
 CWR grep VSS 5f
