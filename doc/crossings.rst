@@ -45,12 +45,22 @@ with BENCH one of func, wake, stab, idd and trim.
      - 1.79
      - 1.79
      - 1.79
-   * - EN to VREF within 1% (us)
+   * - EN to VREF within 1% (us), start-up of commit fcb9edd
+     - 17.7
+     - 12.3
+     - 24.1
+     - 19.0
+   * - EN to IREF within 2% (us), start-up of commit fcb9edd
+     - 14.5
+     - 9.7
+     - 19.6
+     - 15.4
+   * - EN to VREF within 1% (us), earlier start-up
      - 17.0
      - 16.6
      - 22.7
      - 19.96
-   * - EN to IREF within 2% (us)
+   * - EN to IREF within 2% (us), earlier start-up
      - 14.1
      - 14.4
      - 18.4
@@ -77,9 +87,12 @@ with BENCH one of func, wake, stab, idd and trim.
      - 0.40
 
 Every block works at every crossing, and every row that applies is met except the wake-up of VREF at ff,
-70 C, 1.62 V with high resistors and capacitors (22.7 us against 20). There the core approaches its working
-point from below, and the last 10% of I takes about 20 us, the slow end of the loop's large-signal settling
-described in ``doc/failures.rst``. That case is listed in ``signoff/pending``. The untrimmed IREF spans
+70 C, 1.62 V with high resistors and capacitors (22.7 us against 20, and 24.1 us with the start-up's
+buffered pull of commit fcb9edd). There the core approaches its working point from below, and the last 10%
+of I takes about 20 us, the slow mode of vn described in ``doc/failures.rst``. That case is listed in
+``signoff/pending``. The start-up change of commit fcb9edd acts only while the start-up pulls, so only the
+wake rows were run again after it (``signoff sim doc/crossings/crossings.toml wake --corner CORNER`` for
+each of the four); every other figure here comes from the earlier runs. The untrimmed IREF spans
 -7.5% to +24% over the crossings, which the codes (0.78 to 1.21 of code 16) still cover, but only with 2.6%
 to spare at the low-resistance corners. These runs were made with the first trim array, whose code 16 sat
 6% above nominal at tt. The trim array was then resized (``doc/trim.rst``) and its code 16 moved to 3% above

@@ -119,6 +119,8 @@ open, ``signoff/pending`` says so.
      - While it pulls, the start-up ties g to a replica of MG carrying its pull current, pre-charges vn,
        pulls vpc down so that the cascodes conduct, and shorts the copies' filter. Power-down parks g at VDD.
        The sense copy is cascoded on vpc, so it releases only once the core's branches carry current.
+       The two limited stacks take their gate from a buffer of the pull, which moved the release and
+       brought the worst VREF wake-up of the sign-off corners under 20 us (``doc/failures.rst``).
      - ``start`` (every case, every corner, 20 samples) and ``wake``
    * - DR15
      - The untrimmed spread did not fit the trim span at ss: the budget left out the trim path, branch a

@@ -129,14 +129,45 @@ segments gave 14.5 ppm/C at tt but VREF at 0.89 V, closer to the 0.8 V edge over
 Slow end of the wake-up
 -----------------------
 
-After the changes above the wake rows are met at the three sign-off corners, but the last few percent of
-the core current still settle with a time constant of 5 to 8 us, and a kick into vp shows a 15% tail with
-that time constant even in small signal (``stab`` at tt and at the crossings). Three more attempts were
-tried and dropped, each in scratch decks of the macro at tt, ff and ss: 3 pF more on vn (its closed-loop
-response looked cleaner, but the margin fell to 42 degrees and the wake grew to 22 to 33 us), a booster of
-two or three core units on vn instead of the PMOS pre-charge (18 to 23 us), and a 0.7 pF MIM at g
-(22.4 us at ff and 1.62 V against 21.4 us). At the crossing ff, 70 C, 1.62 V with high resistors the VREF
-wake is 22.7 us (``doc/crossings.rst``).
+After the changes above the last few percent of the core current still settle with a time constant of
+4 to 8 us, and a kick into vp shows a 15% tail with that time constant even in small signal (``stab`` at tt
+and at the crossings). Three more attempts were tried and dropped, each in scratch decks of the macro at tt,
+ff and ss: 3 pF more on vn (its closed-loop response looked cleaner, but the margin fell to 42 degrees and
+the wake grew to 22 to 33 us), a booster of two or three core units on vn instead of the PMOS pre-charge
+(18 to 23 us), and a 0.7 pF MIM at g (22.4 us at ff and 1.62 V against 21.4 us). The whole sign-off run of
+commit 829d581 (extracted core) then gave 20.2 us for VREF at ss and 1.8 V, the one point over 20 us.
+
+Cause. Node traces of that case (the wake deck of ``signoff sim signoff/cuarta.toml wake --corner ss --at
+vdd=1.8`` with vp, vpc, g, vn, the taps and the branches saved, by hand) show every node of the core
+decaying with one time constant, about 4.5 us, from 8 us on. It is the common mode of the tap comparison.
+With the fast loop holding MN2's current equal to the y copy's, a rise of vn raises I until the x copy
+feeds MN1 almost exactly what vn's higher VGS draws, so the only force that brings vn back is the
+difference between how x and y move with I, which is small. The time constant is then about
+C_vn (s + gm Ay) / (gm^2 (Ay - Ax)), with C_vn the gates of MN1 to MN3, gm MN1's, and Ax, Ay the slopes of
+x and y against I: roughly ten times C_vn / gm. How far vn sits from its working level when the start-up
+lets go therefore sets the wake time, and that distance moves with the supply: with attempt 6 below, VREF
+at 8 us was 11% low at tt and 1.62 V and 18% high at 1.95 V, and 3% low at ss and 1.62 V against 43% high at
+1.95 V.
+
+Attempt 6, kept. The gates of the two L 12 chains of the start-up (vpc's pull-down and the MG replica's
+current, 30 um2 of gate) now hang on a buffer of the pull rather than on the long-L decision inverter. At
+ss and 1.8 V the pull then falls about 70 ns earlier and vn sits about 15 mV lower when it does (5 ns
+steps, by hand); the rest of the release is unchanged. The VREF wake-up is met at every corner and supply
+of the sign-off (``signoff sim signoff/cuarta.toml wake --corner tt`` and the same at ss and ff with
+``--at vdd=1.62,1.8,1.95``, extracted core, commit fcb9edd): 19.0, 5.6 and 16.8 us at tt, 7.9, 19.3 and
+19.0 us at ss, 17.7, 5.0 and 13.6 us at ff, for 1.62, 1.8 and 1.95 V. The margin is small, and the change
+does not touch the slow mode itself: at the crossing ff, 70 C, 1.62 V with high resistors the VREF wake-up
+went from 22.7 to 24.1 us (``doc/crossings.rst``).
+
+Variants dropped, each run at the nine corner and supply points in the same way: without the buffer, the
+MG replica at twice its width (26.6 us at ss and 1.62 V) and the two chains and the vn pre-charge given a
+gate drive held to 1.62 V by an ideal source (19.4 us at tt and 1.62 V, no better); with the buffer, the MG
+replica at half its width (25.7 us at ff and 1.8 V) and the trim block's feed copy at four times its area
+(19.8 us at ss and 1.8 V).
+
+The fix that reaches the cause is in the core: a larger copy fraction s (the time constant falls about as
+1/s) or less gate area on vn. Both change the tap voltages, the resistor ratios and the drawn core, so they
+wait until the rest of the specification is built.
 
 Untrimmed spread of IREF
 ------------------------
@@ -146,7 +177,30 @@ each, MN1 and MN2 300 um2 each and s = 0.25 (the revised budget): 2.31% on the s
 first trim array (``signoff sim signoff/cuarta.toml func --corner tt --samples 20``). Attempt 2 resized the
 trim path, whose own spread fell from about 1.4% to 0.9% (``doc/trim.rst``), but with the extracted core
 the macro's spread came out at 2.73% (2.80% with code 16 centred 3% high, in the whole sign-off run),
-above the 2.5% budget. With 20 samples the estimate of a sigma is
-itself uncertain by about 16%, so the two runs differ by less than their noise. The largest remaining
-terms are the x and y copies and MN1 against MN2, whose areas also set the vn and vp poles. The row stays
-in ``signoff/pending``.
+above the 2.5% budget. With 20 samples the estimate of a sigma is itself uncertain by about 16%, so the
+two runs differ by less than their noise.
+
+Attempt 3 began with a split by device group, by hand: the 20 sample decks of that run (extracted core,
+tt) were run again with the mismatch of every device outside one group divided out (``mult = 1e8`` on each
+such device, which in the kit's models scales only the mismatch terms). Each group alone gave: tap copies
+1.88%, MN1 and MN2 1.03%, trim block 0.86%, core resistors 0.66%, branch mirrors 0.49%, the other PMOS on vp
+0.43%, the PNPs 0.07% and every other group below 0.06%, against 2.80% with all of them. The tap copies
+lead because a copy mismatch moves MN2's VGS by about n Vt times its relative error, and a tap offset
+moves I by about 4% per mV, since the taps sit at R3 / (R2 + R3) = 0.24 of the branch voltages. That term
+falls only with the copies' area; s does not change it.
+
+The tap copies at twice their area (four W 8.5 L 17 in series, the same W/L) together with the trim block's
+feed copy at four times its area gave 2.56, 2.86 and 2.26% at tt, ss and ff on the schematic core, against
+2.85, 3.19 and 2.49% for the present sizes in the same runs (``signoff sim signoff/cuarta.toml func
+--corner tt,ss,ff --samples 20 --schematic``), and the same change took the VREF wake-up at tt and 1.62 V
+to 22.1 us (``wake`` with ``--schematic``). The feed copy alone at four times its area, on the extracted core
+with the start-up of commit fcb9edd, gave 2.57% over 100 samples at tt against 2.54% without it, a
+difference well inside the 7% noise of 100 samples. Both were dropped.
+
+With commit fcb9edd the row's 20 samples at tt read 2.43%, so it is met, while 100 samples of the same
+deck read 2.54% (``signoff sim signoff/cuarta.toml func --corner tt --samples 100``, extracted core) and
+VREF's spread 2.20%. The start-up change added two devices ahead of the trim block in the netlist, which
+gave the trim block new draws without changing its matching: VREF, which the trim block does not touch,
+kept its 20-sample spread of 2.33% to four digits. The IREF spread therefore sits at its budget, and the 20-sample row passes by less than
+its own sampling noise. Well below it needs the tap copies at about four times their area or a higher tap
+ratio; both load vn or vp and slow the mode that sets the wake-up, so they wait with that fix.

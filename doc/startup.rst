@@ -39,6 +39,11 @@ tap imbalance, which took tens of microseconds. While ``pull`` is high the cell 
 - shorts the 300 kohm filter on the tap copies' gate line, whose large-signal delay of a few
   microseconds would let MN2 drag g away while the copies lag.
 
+The two limited NMOS stacks (vpc's and the replica's, 30 um2 of L 12 gate) take their gate from
+``pullbuf``, two inverters after ``pull``, rather than from the long-L decision inverter itself. That
+moves the release about 70 ns earlier and leaves vn about 15 mV lower when it comes, which took the worst
+VREF wake-up of the sign-off corners from 20.2 to 19.3 us (``doc/failures.rst``).
+
 The pre-charge of vn is a compromise. It is a current from VDD, so it is strongest at 1.95 V, where vn
 overshoots a little, and weakest at 1.62 V. A follower from vc and a booster copy of I were tried in its
 place and gave longer wake-ups (``doc/failures.rst``).
@@ -109,9 +114,11 @@ and 1 ms with EN high, a ramp that lingers at 1.0 to 1.4 V for 500 us, and a sup
 all twelve at tt and ss, and eleven at ff, where the run was stopped before the supply step.
 
 The wake-up itself is measured by the ``wake`` bench. With the start-up above, VREF is within 1% of its
-settled value 10.7 to 19.8 us after EN at the three sign-off corners and supplies (schematic core,
-``signoff sim signoff/cuarta.toml wake`` at tt, ss and ff while designing; the extracted figures are in
-the README).
+settled value 5.0 to 19.3 us after EN at the three sign-off corners and supplies (extracted core,
+``signoff sim signoff/cuarta.toml wake`` at tt, ss and ff with ``--at vdd=1.62,1.8,1.95``, commit
+fcb9edd; the whole sign-off run's figures are in the README). The levels and the review case above were
+measured before the buffer on ``pullbuf`` was added; the buffer changes neither the sense branch nor the
+decision inverter's threshold, and those runs were not repeated.
 
 Power-down block
 ----------------

@@ -50,7 +50,7 @@ kit's sky130 models, simulated in ngspice. The core is drawn in Magic from the k
 ## Results
 
 The figures below come from one whole `signoff run signoff/cuarta.toml` (run through `.ci/run` on a clean
-clone of commit 829d581, whose circuits and benches are those of this table's commit), at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C, high resistors
+clone of commit fcb9edd, whose circuits and benches are those of this table's commit), at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C, high resistors
 and capacitors) and ff (1.95 V, 70 C, low), with the wake, PSRR and start rows also at the other supplies.
 The core is the extracted netlist of its drawn layout (capacitance only) and the start-up, trim array and
 power-down block are schematics with estimated wire loads. Each figure is the worst over the corners,
@@ -63,16 +63,16 @@ are listed with their reasons in `signoff/pending`.
 | IREF error at code 16, tt | 5% | 3.5% | tt | met |
 | VREF after wake-up | 0.8 to 1.2 V | 0.909 to 0.911 V | every corner | met |
 | VREF temperature coefficient, 0 to 70 C | 75 ppm/C (stretch 45) | 45.6 ppm/C | ff | met (stretch missed) |
-| the same, mismatch | 75 ppm/C | 63.3 ppm/C | tt sample 20 | met |
+| the same, mismatch | 75 ppm/C | 63.2 ppm/C | tt sample 20 | met |
 | VREF rejection at 1 kHz, 1.62 V | 40 dB | 43.7 dB | ff | met |
 | IREF temperature coefficient after trim, 1 uA | 150 ppm/C | 76.2 ppm/C | ff | met |
 | IREF temperature coefficient after trim, 4 uA | 150 ppm/C | 71.0 ppm/C | ff | met |
 | IREF error after trim, supply and temperature | 5% | 1.42% | ss | met |
-| the same, mismatch at tt, ss and ff | 5% | 1.81% | ss sample 20 | met |
+| the same, mismatch at tt, ss and ff | 5% | 1.69% | tt sample 16 | met |
 | IREF error at code 16 before trim (reported) | none | 3.5% (tt) to 20.5% | | reported |
 | Largest trim step | 2% | 1.79% | ff | met |
-| EN to VREF within 1% | 20 us (stretch 5) | 20.2 us | ss, 1.8 V | open |
-| EN to IREF within 2% | 20 us (stretch 5) | 16.6 us | ss, 1.8 V | met (stretch missed) |
+| EN to VREF within 1% | 20 us (stretch 5) | 19.3 us | ss, 1.8 V | met (stretch missed) |
+| EN to IREF within 2% | 20 us (stretch 5) | 15.7 us | ss, 1.8 V | met (stretch missed) |
 | Active supply current less IREF, 4 uA range | 24 uA | 19.0 uA | tt | met |
 | Power-down supply current | 200 nA | 2.7 nA | ff | met |
 | VREF after every start-up case | 0.8 to 1.2 V | 0.909 V | tt | met |
@@ -81,9 +81,16 @@ are listed with their reasons in `signoff/pending`.
 | Model against transistors on IREF | 2% | not built | | open |
 | Core loop gain at DC (project row) | at least 10 | 127 | ff | met |
 | Core loop phase margin (project row) | at least 45 deg | 73.3 deg | ss | met |
-| IREF spread at code 16, sigma over mean (project row) | 2.5% | 2.80% | tt, 20 samples | open |
+| IREF spread at code 16, sigma over mean (project row) | 2.5% | 2.43% (2.54% over 100 samples) | tt, 20 samples | met, at the edge |
 | VREF spread after wake-up, sigma over mean (project row) | 2.5% | 2.33% | tt, 20 samples | met |
-| VREF TC of the drawn core alone (`signoff/cuarta_core.toml`) | 75 ppm/C | 47.5 ppm/C | ff | met |
+| VREF TC of the drawn core alone (`signoff/cuarta_core.toml`) | 75 ppm/C | 47.4 ppm/C | ff | met |
+
+Two of these margins are thin. The VREF wake-up at ss and 1.8 V is 0.7 us inside its limit, and at the
+crossing ff, 70 C, 1.62 V with high resistors and capacitors it is 24.1 us (`doc/crossings.rst`, listed in
+`signoff/pending`). The IREF spread reads 2.43% on the row's 20 samples, while 100 samples of the same
+deck give 2.54% (`signoff sim signoff/cuarta.toml func --corner tt --samples 100`, extracted core, commit
+fcb9edd), so the row passes by less than its own sampling noise. The causes, the slow mode of vn and the
+tap copies' mismatch, are in `doc/failures.rst`.
 
 The drawn core passes DRC (Magic's full rules and the kit's KLayout deck) and LVS in
 `signoff/cuarta_core.toml`, whose two planted faults (one Q2 emitter open, Q2 of seven units) are caught.
