@@ -6,7 +6,7 @@ CONFIG := signoff/cuarta.toml
 CORE_CONFIG := signoff/cuarta_core.toml
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
-.PHONY: all check test signoff typical restc sim layout layout-png clean
+.PHONY: all check test signoff typical restc sim layout layout-png model fit trim-map duty plots clean
 
 all: test
 
@@ -16,7 +16,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # both configurations run whole, even when the first fails
-signoff: layout
+signoff: layout model
 	status=0; signoff run $(CORE_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 # the macro at typical: wake from EN, VREF and IREF in both ranges
@@ -37,6 +37,26 @@ build/restc/run.log: benches/restc.sp
 	cd build/restc && printf 'set num_threads=1\nset ngbehavior=hsa\n' > .spiceinit && \
 		SPICE_USERINIT_DIR=$$PWD ngspice -b restc.sp > run.log 2>&1
 	grep -E '^(tc|tc27|r27)_' $@
+
+# the Verilog-A model, compiled for ngspice's OSDI loader
+model: build/model/cuarta.osdi
+build/model/cuarta.osdi: model/cuarta.va
+	mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; false; }
+
+# records too long for CI, on the model fitted at one corner, e.g. make trim-map CORNER=ss
+FIT := build/model/fit_$(CORNER)
+FITTED := $(FIT)/spec/model/$(CORNER)
+RECORD_INPUTS = --card $(FITTED)/cuarta_fitted.spice --header $(FITTED)/header.spice --osdi build/model/cuarta.osdi
+fit: layout model
+	rm -rf $(FIT)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(FIT)
+trim-map: fit
+	$(PYTHON) -m cuarta.records trim-map $(RECORD_INPUTS) --out build/records/trim_map_$(CORNER) \
+		> build/model/trim_map_$(CORNER).log 2>&1; status=$$?; cat build/model/trim_map_$(CORNER).log; exit $$status
+duty: fit
+	$(PYTHON) -m cuarta.records duty $(RECORD_INPUTS) --out build/records/duty_$(CORNER) \
+		> build/model/duty_$(CORNER).log 2>&1; status=$$?; cat build/model/duty_$(CORNER).log; exit $$status
 
 # the core's layout from the kit's device generators, GDS and .mag under build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -150,19 +150,22 @@ def report(sweep, held):
     return lines
 
 
-def write_deck(folder, header, netlist, root):
-    deck = Path(folder) / "trim.sp"
+def write_deck(folder, header, netlist, root, dut=DUT, name="trim"):
+    deck = Path(folder) / f"{name}.sp"
     includes = [Path(header).resolve(), Path(netlist).resolve(), Path(root, "cells/cuarta.spice").resolve(),
                 Path(root, "benches/fixture.spice").resolve()]
     if "sky130_fd_sc_hd__buf_1" not in Path(netlist).read_text(errors="replace"):
         includes.insert(2, Path(os.environ["PDK_ROOT"], STANDARD_CELLS))
-    deck.write_text("* cuarta trim search\n" + "".join(f'.include "{path}"\n' for path in includes) + DUT + "\n.end\n")
+    deck.write_text(f"* cuarta {name}\n" + "".join(f'.include "{path}"\n' for path in includes) + dut + "\n.end\n")
     return deck
 
 
 @dataclass(frozen=True)
 class Slot:
-    """One stretch of a transient with its pins held, measured over its last window."""
+    """One stretch of a transient with its pins held, measured over its last window.
+
+    A slot that wakes starts with EN low for EN_RISE while the supply moves to its level.
+    """
 
     range_name: str
     code: int
@@ -170,6 +173,7 @@ class Slot:
     start: float
     stop: float
     window: float
+    wake: bool = False
 
 
 @dataclass(frozen=True)
@@ -185,24 +189,49 @@ class Run:
 def sweep_run(range_name):
     """Every code of one range at 27 C and 1.8 V, code 0 through wake-up, then one code a slot."""
     return Run(TRIM_TEMPERATURE, tuple(Slot(range_name, code, TRIM_SUPPLY, WAKE + code * SWEEP_SLOT if code else 0.0,
-                                            WAKE + (code + 1) * SWEEP_SLOT, SWEEP_WINDOW) for code in CODES))
+                                            WAKE + (code + 1) * SWEEP_SLOT, SWEEP_WINDOW, wake=code == 0)
+                                       for code in CODES))
 
 
 def held_run(temperature, codes):
-    """Both ranges at their chosen codes and every supply, at one temperature, waking at 1.8 V."""
-    order = [(supply, name) for supply in HELD_SUPPLY_ORDER for name in RANGES]
-    return Run(temperature, tuple(Slot(name, codes[name], supply, WAKE + index * HELD_SLOT if index else 0.0,
-                                       WAKE + (index + 1) * HELD_SLOT, HELD_WINDOW)
-                                  for index, (supply, name) in enumerate(order)))
+    """Both ranges at their chosen codes and every supply, at one temperature.
+
+    The macro wakes again at each supply. After a supply step with EN high the core recovers along a
+    slow mode (about 6 us at tt), and a slot of HELD_SLOT would read IREF up to 0.5% off its DC value.
+    """
+    slots, start = [], 0.0
+    for supply in HELD_SUPPLY_ORDER:
+        for index, name in enumerate(RANGES):
+            length = WAKE + HELD_SLOT if index == 0 else HELD_SLOT
+            slots.append(Slot(name, codes[name], supply, start, start + length, HELD_WINDOW, wake=index == 0))
+            start += length
+    return Run(temperature, tuple(slots))
 
 
-def pwl(run, level, edge, low_until=None):
+def pwl(run, level, edge):
     """A PWL vector holding each slot's level, with ramps of edge at the slot starts."""
-    points = [(0.0, 0.0), (low_until, 0.0), (low_until + EDGE, level(run.slots[0]))] if low_until else [(0.0, level(run.slots[0]))]
+    points = [(0.0, level(run.slots[0]))]
     for before, after in zip(run.slots, run.slots[1:]):
         if level(after) != level(before):
             points += [(after.start, level(before)), (after.start + edge, level(after))]
     points.append((run.stop * 2, level(run.slots[-1])))
+    return "[ " + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + " ]"
+
+
+def en_pwl(run):
+    """EN on the present supply, low for EN_RISE from the start of each slot that wakes."""
+    points, level = [(0.0, 0.0)], 0.0
+    for slot in run.slots:
+        if slot.wake:
+            if slot.start > 0:
+                points += [(slot.start, level), (slot.start + EDGE, 0.0)]
+            points += [(slot.start + EN_RISE, 0.0), (slot.start + EN_RISE + EDGE, slot.supply)]
+        elif slot.start == 0:
+            points = [(0.0, slot.supply)]
+        elif slot.supply != level:
+            points += [(slot.start, level), (slot.start + SUPPLY_EDGE, slot.supply)]
+        level = slot.supply
+    points.append((run.stop * 2, level))
     return "[ " + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + " ]"
 
 
@@ -213,7 +242,7 @@ def bit(slot, index):
 def alter_commands(run):
     """The fixture's supply, EN and pin sources set to the run's slots. Pins swing rail to rail on the present VDD."""
     commands = [f"alter @vsup[pwl] = {pwl(run, lambda slot: slot.supply, SUPPLY_EDGE)}",
-                f"alter @ven[pwl] = {pwl(run, lambda slot: slot.supply, SUPPLY_EDGE, EN_RISE)}",
+                f"alter @ven[pwl] = {en_pwl(run)}",
                 f"alter @vrg[pwl] = {pwl(run, lambda slot: slot.supply * RANGES[slot.range_name][0], EDGE)}"]
     commands += [f"alter @vt{index}[pwl] = {pwl(run, lambda slot, index=index: bit(slot, index), EDGE)}" for index in range(5)]
     return commands
@@ -234,17 +263,22 @@ def measure_run(run, time, iref, vref):
     return points
 
 
-def execute(session, folder, run, index):
+def check_temperature(text, temperature):
+    """Raise unless ngspice's output reports exactly one analysis, at the temperature asked for."""
+    simulated = [float(value) for value in _TEMPERATURE_LINE.findall(text)]
+    if len(simulated) != 1 or abs(simulated[0] - temperature) > 1e-6:
+        raise NgspiceError(f"asked for {temperature} C, ngspice reported {simulated or 'no temperature'}")
+
+
+def execute(session, folder, run, index, prefix="trim"):
     """One transient of a run in the open session, and its points."""
     first = run.slots[0]
     # reset brings back the header's .temp and drops alter and save, so all of them follow it
     text = session.run(f"alterparam vdd={first.supply}", f"alterparam rng={RANGES[first.range_name][0]}",
                        f"alterparam code={first.code}", "reset", f"option temp={run.temperature}", *alter_commands(run),
                        "save i(viref) v(vref)", f"tran {STEP:g} {run.stop:g} 0 {STEP:g}")
-    simulated = [float(value) for value in _TEMPERATURE_LINE.findall(text)]
-    if len(simulated) != 1 or abs(simulated[0] - run.temperature) > 1e-6:
-        raise NgspiceError(f"asked for {run.temperature} C, ngspice reported {simulated or 'no temperature'}")
-    path = Path(folder) / f"trim_run{index}.txt"
+    check_temperature(text, run.temperature)
+    path = Path(folder) / f"{prefix}_run{index}.txt"
     session.run(f"wrdata {path} i(viref) v(vref)", "destroy all")
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 4:

@@ -204,3 +204,19 @@ gave the trim block new draws without changing its matching: VREF, which the tri
 kept its 20-sample spread of 2.33% to four digits. The IREF spread therefore sits at its budget, and the 20-sample row passes by less than
 its own sampling noise. Well below it needs the tap copies at about four times their area or a higher tap
 ratio; both load vn or vp and slow the mode that sets the wake-up, so they wait with that fix.
+
+Trim bench held points read before the core had settled
+-------------------------------------------------------
+
+The trim bench held each range's code at the three supplies in one transient per temperature, stepping
+the supply by 0.18 V in 1 us with EN high and reading each slot 12 us after the step. The first model
+bench (``signoff sim signoff/cuarta.toml model --corner tt``, extracted core, before the fix) fitted a VREF
+supply term of 17 mV/V in the 1 uA range against 2 mV/V in the 4 uA range. The cause was the order of the
+slots. The 1 uA slot came right after each supply step, and after a step the core recovers along the slow
+mode of vn with a time constant of about 6 us at tt (the held run's own record), so that slot read IREF up
+to 0.5% and VREF up to 0.2% off their DC values. A wake at each supply, run alone for 200 us, gave 1.0041
+uA at 1.62 V and 1.0081 uA at 1.95 V where the held slots had read 1.0012 and 1.0130 (1 uA range, code
+14, tt, 27 C). Each supply now gets its own wake-up, with EN low while the supply moves, and the held
+points agree with the lone runs to the fourth digit. The trim rows' figures moved with it, by the amounts
+shown in the README's table. The recovery from a supply step itself is a property of the core, the same
+slow mode that sets the wake-up, and the datasheet gives it.

@@ -222,11 +222,17 @@ def test_sweep_run_holds_each_code_once_after_wake():
     assert {slot.range_name for slot in run.slots} == {"4u"} and {slot.supply for slot in run.slots} == {1.8}
 
 
-def test_held_run_covers_every_supply_and_range_waking_at_1v8():
+def test_held_run_covers_every_supply_and_range_waking_at_each_supply():
     run = held_run(70.0, {"1u": 9, "4u": 24})
     assert run.temperature == 70.0 and run.slots[0].supply == 1.8
     assert {(slot.supply, slot.range_name, slot.code) for slot in run.slots} == {
         (supply, name, {"1u": 9, "4u": 24}[name]) for supply in trim.SUPPLIES for name in NOMINAL}
+    assert all(after.start == before.stop for before, after in zip(run.slots, run.slots[1:]))
+    waking = [slot for slot in run.slots if slot.wake]
+    assert [slot.supply for slot in waking] == list(trim.HELD_SUPPLY_ORDER)
+    assert all(slot.stop - slot.start == pytest.approx(trim.WAKE + trim.HELD_SLOT) for slot in waking)
+    # the supply only ever moves at a slot that wakes
+    assert all(after.wake for before, after in zip(run.slots, run.slots[1:]) if after.supply != before.supply)
 
 
 def pwl_points(text):
@@ -239,8 +245,24 @@ def test_pwl_steps_at_slot_starts():
     times, levels = pwl_points(pwl(run, lambda slot: slot.supply, 1e-6))
     assert times == pytest.approx([0, 10e-6, 11e-6, 40e-6])
     assert levels == pytest.approx([1.8, 1.8, 1.62, 1.62])
-    times, levels = pwl_points(pwl(run, lambda slot: slot.supply, 1e-6, low_until=2e-6))
-    assert levels[:3] == pytest.approx([0, 0, 1.8]) and times[1] == pytest.approx(2e-6)
+
+
+def test_en_falls_at_each_waking_slot_and_rises_on_its_supply():
+    run = Run(27.0, (Slot("1u", 3, 1.8, 0.0, 80e-6, 1e-6, wake=True), Slot("4u", 3, 1.8, 80e-6, 90e-6, 1e-6),
+                     Slot("1u", 3, 1.62, 90e-6, 170e-6, 1e-6, wake=True)))
+    times, levels = pwl_points(trim.en_pwl(run))
+    assert np.all(np.diff(times) > 0)
+    at = lambda time: float(np.interp(time, times, levels))
+    assert at(1.9e-6) == 0 and at(2.1e-6) == pytest.approx(1.8)
+    assert at(85e-6) == pytest.approx(1.8) and at(90.5e-6) == 0 and at(91.9e-6) == 0
+    assert at(92.1e-6) == pytest.approx(1.62) and at(169e-6) == pytest.approx(1.62)
+
+
+def test_en_follows_the_supply_where_no_slot_wakes():
+    run = Run(27.0, (Slot("1u", 3, 1.8, 0.0, 10e-6, 1e-6), Slot("1u", 3, 1.95, 10e-6, 20e-6, 1e-6)))
+    times, levels = pwl_points(trim.en_pwl(run))
+    assert np.all(np.diff(times) > 0)
+    assert levels[0] == pytest.approx(1.8) and float(np.interp(15e-6, times, levels)) == pytest.approx(1.95)
 
 
 def test_alter_commands_set_bits_on_the_present_supply():
