@@ -58,6 +58,11 @@ duty: fit
 	$(PYTHON) -m cuarta.records duty $(RECORD_INPUTS) --out build/records/duty_$(CORNER) \
 		> build/model/duty_$(CORNER).log 2>&1; status=$$?; cat build/model/duty_$(CORNER).log; exit $$status
 
+# the datasheet's curves from the last whole sign-off run, named by RUN_NAME at each plot's foot
+RUN_NAME ?= signoff run signoff/cuarta.toml, extracted core with the other blocks as schematics
+plots:
+	$(PYTHON) doc/plot_curves.py build/signoff/cuarta/spec doc --run "$(RUN_NAME)"
+
 # the core's layout from the kit's device generators, GDS and .mag under build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/cuarta_core.gds

@@ -98,14 +98,48 @@ def time_constant(settling, band):
     return settling / math.log(1 / band)
 
 
+def fit_supply_law(supplies, values):
+    """(value at 1.8 V, v1, v2) of value0 * exp(v1 dV + v2 dV^2) through three supplies.
+
+    The exponent keeps a time constant positive outside the supplies it was fitted at.
+    """
+    supplies, values = np.asarray(supplies, dtype=float), np.asarray(values, dtype=float)
+    if supplies.shape != (3,) or values.shape != (3,):
+        raise ValueError(f"the supply law needs three supplies and three values, got {supplies.size} and {values.size}")
+    if not np.all(np.isfinite(supplies)) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("the supply law needs finite supplies and positive values")
+    if np.min(np.diff(np.sort(supplies))) < 0.01:
+        raise ValueError(f"the supplies {supplies.tolist()} are not three distinct ones")
+    dv = supplies - NOMINAL_SUPPLY
+    log0, v1, v2 = np.linalg.solve(np.column_stack([np.ones(3), dv, dv * dv]), np.log(values))
+    return float(math.exp(log0)), float(v1), float(v2)
+
+
+def supply_law(parameters, supply):
+    value0, v1, v2 = parameters
+    dv = supply - NOMINAL_SUPPLY
+    return value0 * math.exp(v1 * dv + v2 * dv * dv)
+
+
 @dataclass(frozen=True)
 class Wake:
-    """What the wake and idd runs give, for one macro (transistors or model)."""
+    """What the wake and idd runs give, for one macro (transistors or model).
+
+    Wake times are keyed by (range, supply), the supply currents by range at the corner's supply.
+    """
 
     t_vref: dict
     t_iref: dict
     iq: dict
     i_down: float
+
+    def constants(self, times, band):
+        """{supply: time constant}, the mean over both ranges of each supply's settling."""
+        supplies = sorted({supply for _, supply in times})
+        if sorted(times) != sorted((name, supply) for name in trim.RANGES for supply in supplies):
+            raise ValueError("the wake runs need both ranges at every supply")
+        return {supply: float(np.mean([time_constant(times[name, supply], band) for name in trim.RANGES]))
+                for supply in supplies}
 
 
 def fit_parameters(sweep, fit_points, wake):
@@ -127,8 +161,10 @@ def fit_parameters(sweep, fit_points, wake):
         [point.temperature for point in fit_points], [point.supply for point in fit_points], [point.vref for point in fit_points])
     # the model's VREF terms are absolute, V per K and per V
     parameters.update({"vref0": vref0, "vref_t1": vref0 * t1, "vref_t2": vref0 * t2, "vref_vdd": vref0 * k})
-    parameters["tau_vref"] = float(np.mean([time_constant(value, VREF_BAND) for value in wake.t_vref.values()]))
-    parameters["tau_iref"] = float(np.mean([time_constant(value, IREF_BAND) for value in wake.t_iref.values()]))
+    for output, times, band in (("vref", wake.t_vref, VREF_BAND), ("iref", wake.t_iref, IREF_BAND)):
+        constants = wake.constants(times, band)
+        tau0, v1, v2 = fit_supply_law(list(constants), list(constants.values()))
+        parameters.update({f"tau_{output}": tau0, f"tau_{output}_v1": v1, f"tau_{output}_v2": v2})
     parameters["i_down"] = wake.i_down
     return parameters, residuals
 
@@ -164,15 +200,20 @@ def compare(transistor, model):
 
 def wake_lines(transistor, model):
     """Wake-up and supply current differences, as points."""
+    if set(transistor.t_vref) != set(model.t_vref) or set(transistor.t_iref) != set(model.t_iref):
+        raise ValueError("the model's wake runs do not match the transistors' one for one")
     lines = []
+    for name, supply in sorted(transistor.t_vref):
+        key = (name, supply)
+        lines.append(f"point: wake range {name} vdd {supply:g} t_vref_us {transistor.t_vref[key] * 1e6:.4g} "
+                     f"model {model.t_vref[key] * 1e6:.4g} t_iref_us {transistor.t_iref[key] * 1e6:.4g} "
+                     f"model {model.t_iref[key] * 1e6:.4g}")
     for name in trim.RANGES:
-        lines.append(f"point: wake range {name} t_vref_us {transistor.t_vref[name] * 1e6:.4g} model {model.t_vref[name] * 1e6:.4g}"
-                     f" t_iref_us {transistor.t_iref[name] * 1e6:.4g} model {model.t_iref[name] * 1e6:.4g}")
         lines.append(f"point: supply range {name} iq_ua {transistor.iq[name] * 1e6:.4g} model {model.iq[name] * 1e6:.4g}")
     lines.append(f"point: power-down i_down_na {transistor.i_down * 1e9:.4g} model {model.i_down * 1e9:.4g}")
-    difference = max(abs(model.t_vref[name] - transistor.t_vref[name]) for name in trim.RANGES)
+    difference = max(abs(model.t_vref[key] - transistor.t_vref[key]) for key in transistor.t_vref)
     lines.append(f"point: wake_vref_diff_us {difference * 1e6:.3g}")
-    difference = max(abs(model.t_iref[name] - transistor.t_iref[name]) for name in trim.RANGES)
+    difference = max(abs(model.t_iref[key] - transistor.t_iref[key]) for key in transistor.t_iref)
     lines.append(f"point: wake_iref_diff_us {difference * 1e6:.3g}")
     return lines
 
@@ -208,15 +249,19 @@ def transient(session, folder, name, supply, temperature, range_name, en_off, st
 
 
 def wake_runs(session, folder, prefix, supply, temperature):
-    """Both ranges' wake from EN as the wake bench runs it, then the idd bench's EN high and low."""
+    """Both ranges' wake from EN at every supply as the wake bench runs it, then the idd bench's EN high and low."""
     t_vref, t_iref, iq = {}, {}, {}
     for name in trim.RANGES:
-        time, (iref, vref, idd) = transient(session, folder, f"{prefix}_wake_{name}", supply, temperature, name, 1.0,
-                                            WAKE_STOP, WAKE_STEP)
-        t_vref[name] = settle_time(time, vref, EN_EDGE, VREF_BAND)
-        t_iref[name] = settle_time(time, iref, EN_EDGE, IREF_BAND)
-        tail = (WAKE_STOP - WAKE_TAIL, WAKE_STOP)
-        iq[name] = window_mean(time, idd, tail) - window_mean(time, iref, tail)
+        for wake_supply in trim.SUPPLIES:
+            time, (iref, vref, idd) = transient(session, folder, f"{prefix}_wake_{name}_{wake_supply:g}", wake_supply,
+                                                temperature, name, 1.0, WAKE_STOP, WAKE_STEP)
+            t_vref[name, wake_supply] = settle_time(time, vref, EN_EDGE, VREF_BAND)
+            t_iref[name, wake_supply] = settle_time(time, iref, EN_EDGE, IREF_BAND)
+            if abs(wake_supply - supply) < 1e-9:
+                tail = (WAKE_STOP - WAKE_TAIL, WAKE_STOP)
+                iq[name] = window_mean(time, idd, tail) - window_mean(time, iref, tail)
+    if sorted(iq) != sorted(trim.RANGES):
+        raise ValueError(f"the corner's supply {supply:g} V is not one of the wake supplies {trim.SUPPLIES}")
     time, (iref, vref, idd) = transient(session, folder, f"{prefix}_idd", supply, temperature, "4u", IDD_OFF,
                                         IDD_STOP, IDD_STEP)
     iq["4u"] = window_mean(time, idd, IDD_ON_WINDOW) - window_mean(time, iref, IDD_ON_WINDOW)

@@ -41,9 +41,13 @@ module cuarta(VDD, VSS, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, RANGE, VREF, IREF
     parameter real bit3_high = 0.1111;
     parameter real bit4_high = 0.2222;
 
-    // wake-up time constants and supply currents
+    // wake-up time constants at 1.8 V and their supply terms, then the supply currents
     parameter real tau_vref = 4e-6 from (0:inf);
+    parameter real tau_vref_v1 = 0.0;
+    parameter real tau_vref_v2 = 0.0;
     parameter real tau_iref = 4e-6 from (0:inf);
+    parameter real tau_iref_v1 = 0.0;
+    parameter real tau_iref_v2 = 0.0;
     parameter real iq_low = 18e-6 from [0:inf);
     parameter real iq_high = 19e-6 from [0:inf);
     parameter real i_down = 3e-9 from [0:inf);
@@ -56,7 +60,7 @@ module cuarta(VDD, VSS, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, RANGE, VREF, IREF
     parameter real r_vref = 1e3 from (0:inf);
     parameter real v_compliance = 0.1 from (0:inf);
 
-    real supply, dt, dv, awake, range_high, code_low, code_high;
+    real supply, dt, dv, awake, range_high, code_low, code_high, wake_tau_vref, wake_tau_iref;
     real vref_set, iref_low, iref_high, iref_set;
 
     analog function real level;
@@ -84,11 +88,13 @@ module cuarta(VDD, VSS, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, RANGE, VREF, IREF
             + bit1_high * level(V(TRIM1, VSS), 0.5 * supply, v_logic)
             + bit0_high * level(V(TRIM0, VSS), 0.5 * supply, v_logic);
 
-        // wake-up, first order from EN both ways
+        // wake-up, first order from EN both ways, tau = tau0 exp(v1 dV + v2 dV^2)
+        wake_tau_vref = tau_vref * exp(tau_vref_v1 * dv + tau_vref_v2 * dv * dv);
+        wake_tau_iref = tau_iref * exp(tau_iref_v1 * dv + tau_iref_v2 * dv * dv);
         I(wake_vref) <+ V(wake_vref) - awake;
-        I(wake_vref) <+ ddt(tau_vref * V(wake_vref));
+        I(wake_vref) <+ wake_tau_vref * ddt(V(wake_vref));
         I(wake_iref) <+ V(wake_iref) - awake;
-        I(wake_iref) <+ ddt(tau_iref * V(wake_iref));
+        I(wake_iref) <+ wake_tau_iref * ddt(V(wake_iref));
 
         // VREF(T, VDD)
         vref_set = vref0 + vref_t1 * dt + vref_t2 * dt * dt + vref_vdd * dv;

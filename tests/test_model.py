@@ -125,7 +125,14 @@ def synthetic(codes=(14, 23), tilt=0.0):
     return sweep, fit_points, held, vref_law
 
 
-WAKE = Wake({"1u": 4.6e-6, "4u": 5.0e-6}, {"1u": 3.9e-6, "4u": 4.3e-6}, {"1u": 18e-6, "4u": 19e-6}, 0.4e-9)
+def wake_times(scale, slope=0.0):
+    """Settling of a first-order macro whose constant is scale * exp(slope dV), per (range, supply)."""
+    return {(name, supply): scale[name] * math.exp(slope * (supply - 1.8)) for name in trim.RANGES
+            for supply in trim.SUPPLIES}
+
+
+WAKE = Wake(wake_times({"1u": 4.6e-6, "4u": 5.0e-6}), wake_times({"1u": 3.9e-6, "4u": 4.3e-6}),
+            {"1u": 18e-6, "4u": 19e-6}, 0.4e-9)
 
 
 def test_fitted_card_follows_the_law_it_was_built_from():
@@ -223,13 +230,44 @@ def test_comparison_refuses_unmatched_points():
         compare(reference, [model_points[0], Point("4u", 14, 0.0, 1.8, float("nan"), 0.9)])
 
 
-def test_wake_lines_take_the_worst_range_in_either_order():
-    for late in ("1u", "4u"):
-        shifted = Wake({name: WAKE.t_vref[name] + (2e-6 if name == late else 1e-6) for name in trim.RANGES},
-                       WAKE.t_iref, WAKE.iq, WAKE.i_down)
-        lines = wake_lines(WAKE, shifted)
-        assert "point: wake_vref_diff_us 2" in lines
-        assert "point: wake_iref_diff_us 0" in lines
+@pytest.mark.parametrize("late", [("1u", 1.62), ("4u", 1.95)])
+def test_wake_lines_take_the_worst_run_in_either_order(late):
+    shifted = Wake({key: value + (2e-6 if key == late else 1e-6) for key, value in WAKE.t_vref.items()},
+                   WAKE.t_iref, WAKE.iq, WAKE.i_down)
+    lines = wake_lines(WAKE, shifted)
+    assert "point: wake_vref_diff_us 2" in lines
+    assert "point: wake_iref_diff_us 0" in lines
+    with pytest.raises(ValueError):
+        wake_lines(WAKE, Wake({**WAKE.t_vref, ("1u", 1.7): 1e-6}, WAKE.t_iref, WAKE.iq, WAKE.i_down))
+
+
+# supply law of the wake-up
+
+@pytest.mark.parametrize("truth", [(2e-6, 0.9, 42.0), (5e-6, -3.0, -10.0)])
+def test_supply_law_recovers_its_parameters_and_signs(truth):
+    values = [model.supply_law(truth, supply) for supply in (1.95, 1.62, 1.8)]
+    assert model.fit_supply_law((1.95, 1.62, 1.8), values) == pytest.approx(truth, rel=1e-9)
+
+
+@pytest.mark.parametrize("supplies, values", [((1.62, 1.8), (1e-6, 2e-6)), ((1.62, 1.8, 1.8), (1e-6, 2e-6, 2e-6)),
+                                              ((1.62, 1.8, 1.95), (1e-6, -2e-6, 2e-6)),
+                                              ((1.62, 1.8, 1.95), (1e-6, float("nan"), 2e-6))])
+def test_supply_law_refuses_too_few_or_garbled_runs(supplies, values):
+    with pytest.raises(ValueError):
+        model.fit_supply_law(supplies, values)
+
+
+def test_wake_constants_follow_the_supply():
+    sweep, fit_points, _, _ = synthetic()
+    wake = Wake(wake_times({"1u": 4.6e-6, "4u": 4.6e-6}, slope=2.0), WAKE.t_iref, WAKE.iq, WAKE.i_down)
+    parameters, _ = fit_parameters(sweep, fit_points, wake)
+    assert parameters["tau_vref"] == pytest.approx(time_constant(4.6e-6, 0.01), rel=1e-9)
+    assert parameters["tau_vref_v1"] == pytest.approx(2.0, abs=1e-9)
+    assert parameters["tau_vref_v2"] == pytest.approx(0.0, abs=1e-6)
+    missing = dict(wake.t_vref)
+    del missing["4u", 1.62]
+    with pytest.raises(ValueError):
+        fit_parameters(sweep, fit_points, Wake(missing, WAKE.t_iref, WAKE.iq, WAKE.i_down))
 
 
 def test_model_card_lists_every_parameter_once():
@@ -261,7 +299,8 @@ CARD = {"vref0": 0.91, "vref_t1": 1e-5, "vref_t2": 1e-7, "vref_vdd": 0.01,
         "iref0_high": 4.1e-6, "iref_t1_high": -8e-5, "iref_t2_high": 1e-6, "iref_vdd_high": 0.015,
         "base_low": 0.75, "bit0_low": 0.01, "bit1_low": 0.02, "bit2_low": 0.04, "bit3_low": 0.08, "bit4_low": 0.25,
         "base_high": 0.7, "bit0_high": 0.02, "bit1_high": 0.03, "bit2_high": 0.05, "bit3_high": 0.1, "bit4_high": 0.3,
-        "tau_vref": 1e-6, "tau_iref": 2e-6, "iq_low": 18e-6, "iq_high": 19e-6, "i_down": 3e-9}
+        "tau_vref": 1e-6, "tau_vref_v1": 2.0, "tau_vref_v2": 20.0, "tau_iref": 2e-6, "tau_iref_v1": -1.5,
+        "tau_iref_v2": 10.0, "iq_low": 18e-6, "iq_high": 19e-6, "i_down": 3e-9}
 
 DECK = """* cuarta model against its equations
 VSUP VDD 0 {supply}
@@ -322,8 +361,10 @@ def test_compiled_model_follows_its_equations(compiled, range_high, temperature,
 
     # first order from EN: 1 - 1/e one time constant after the edge, and back to sleep after EN falls
     edge = 2e-6
-    assert np.interp(edge + CARD["tau_vref"], time, vref) == pytest.approx(expected_vref * (1 - math.exp(-1)), rel=0.01)
-    assert np.interp(edge + CARD["tau_iref"], time, iref) == pytest.approx(expected_iref * (1 - math.exp(-1)), rel=0.01)
+    tau_vref = model.supply_law([CARD[name] for name in ("tau_vref", "tau_vref_v1", "tau_vref_v2")], supply)
+    tau_iref = model.supply_law([CARD[name] for name in ("tau_iref", "tau_iref_v1", "tau_iref_v2")], supply)
+    assert np.interp(edge + tau_vref, time, vref) == pytest.approx(expected_vref * (1 - math.exp(-1)), rel=0.01)
+    assert np.interp(edge + tau_iref, time, iref) == pytest.approx(expected_iref * (1 - math.exp(-1)), rel=0.01)
     asleep = time > 58e-6
     assert np.all(np.abs(vref[asleep]) < 0.01 * expected_vref)
     assert np.mean(supply_current[asleep] - iref[asleep]) == pytest.approx(CARD["i_down"], rel=0.2, abs=0.5e-9)
