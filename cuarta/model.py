@@ -11,7 +11,7 @@ from scipy.optimize import least_squares
 
 from cuarta import trim
 from cuarta.measure import checked_record, settle_time
-from cuarta.ngspice import NgspiceError, Session
+from cuarta.ngspice import BenchEnvironmentError, NgspiceError, Session, bench_environment
 
 FIT_TEMPERATURES = (0.0, 17.5, 35.0, 52.5, 70.0)
 NOMINAL_TEMPERATURE = 27.0
@@ -326,12 +326,8 @@ def report(parameters, residuals, held, model_held, wake, model_wake, codes):
 
 def main():
     try:
-        folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        supply, temperature = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"))
-    except KeyError as error:
-        print(f"model: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    except ValueError as error:
+        folder, header, netlist, supply, temperature = bench_environment()
+    except BenchEnvironmentError as error:
         print(f"model: {error}", file=sys.stderr)
         return 2
     try:

@@ -167,3 +167,19 @@ class Session:
                 raise NgspiceError(f"ngspice died (exit code {self.process.wait()}) while running "
                                    f"{'; '.join(commands)}: {tail}")
             self._pending += chunk
+
+
+class BenchEnvironmentError(Exception):
+    pass
+
+
+def bench_environment():
+    """The folder, header, netlist, supply and temperature that signoff gives a command bench."""
+    try:
+        folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        supply, temperature = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"))
+    except KeyError as error:
+        raise BenchEnvironmentError(f"{error.args[0]} is not set") from None
+    except ValueError as error:
+        raise BenchEnvironmentError(str(error)) from None
+    return folder, header, netlist, supply, temperature

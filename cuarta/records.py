@@ -36,7 +36,7 @@ DUTY_RANGE = "4u"
 DUTY_CODE = 16
 PERIODS = {"100us": 100e-6, "1ms": 1e-3, "10ms": 10e-3}
 CYCLES = 100
-EN_HIGH = 25e-6
+EN_HIGH = 50e-6
 EN_EDGE = 20e-9
 FIRST_RISE = 10e-6
 PIN_DELAY = 1e-6
@@ -47,7 +47,7 @@ DUTY_VECTORS = ("i(vsup)", "i(vidd)", "v(vref)", "i(viref)", "v(en)", "v(vdd)")
 # Each EN rise gets a burst of breakpoints from a dummy source, because ngspice's step control alone
 # lets the wake-up steps grow to microseconds and moves the ready times by up to 1.5 us.
 GRID_SPACING = 100e-9
-GRID_SPAN = 40e-6
+GRID_SPAN = 60e-6
 MAX_STEP = 100e-9
 
 _TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP = (\S+)")

@@ -135,3 +135,19 @@ def test_error_lines(line):
                                   "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"])
 def test_harmless_lines(line):
     assert errors(line) == []
+
+
+def test_bench_environment_needs_every_variable_as_given(monkeypatch, tmp_path):
+    from cuarta.ngspice import BenchEnvironmentError, bench_environment
+
+    values = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
+              "SIGNOFF_VDD": "1.62", "SIGNOFF_TEMP": "70"}
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+    assert bench_environment() == (tmp_path, Path("h.spice"), Path("n.spice"), 1.62, 70.0)
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    with pytest.raises(BenchEnvironmentError):
+        bench_environment()
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(BenchEnvironmentError, match="SIGNOFF_NETLIST"):
+        bench_environment()

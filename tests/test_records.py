@@ -320,7 +320,8 @@ def test_duty_on_the_model_gives_the_card_current(fitted):
     figures = dict(line.split(" = ") for line in lines if " = " in line)
     # macro current: IREF and iq while awake, asleep otherwise, both states lagging EN by tau
     awake = FITTED["iq_high"] + FITTED["iref0_high"]
-    assert float(figures["duty_100us_pct"]) == pytest.approx(25.0, abs=0.1)
+    high = records.EN_HIGH / 100e-6
+    assert float(figures["duty_100us_pct"]) == pytest.approx(high * 100, abs=0.1)
     assert float(figures["t_vref_100us_us"]) == pytest.approx(1.0 * math.log(100), rel=0.02)
     assert float(figures["t_iref_100us_us"]) == pytest.approx(2.0 * math.log(50), rel=0.02)
-    assert float(figures["idd_avg_100us_ua"]) == pytest.approx(awake * 0.25 * 1e6, rel=0.05)
+    assert float(figures["idd_avg_100us_ua"]) == pytest.approx(awake * high * 1e6, rel=0.05)

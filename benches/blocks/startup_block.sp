@@ -65,7 +65,7 @@ foreach mismatch 1 2 3 4
   let head = @r.xbrk.xr3b3.xr.x0.rhead[resistance]
   let length0 = @r.xbrk.xr3b3.xr.x0.rbody[l]*1e6
   * y's R3 is 21 segments, so 0.2% of it goes onto the bottom segment's body
-  let length3 = length0*(1+0.002*21*(body+2*head)/body)
+  let length3 = length0*(1+0.002*21*(body+head)/body)
   set name = nominal
   if $mismatch = 2
     set name = review
@@ -169,7 +169,7 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12
   let body = @r.xdut.xcore.xr3b3.xr.x0.rbody[resistance]
   let head = @r.xdut.xcore.xr3b3.xr.x0.rhead[resistance]
   let length0 = @r.xdut.xcore.xr3b3.xr.x0.rbody[l]*1e6
-  let length3 = length0*(1+0.002*21*(body+2*head)/body)
+  let length3 = length0*(1+0.002*21*(body+head)/body)
   alter @r.xdut.xcore.xr3b3.xr.x0.rbody[l] = length3
   alter @m.xdut.xcore.xmn2.msky130_fd_pr__nfet_01v8[delvto] = dv0-0.2m
 
