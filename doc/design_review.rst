@@ -94,8 +94,9 @@ open, ``signoff/pending`` says so.
        loop leaves the PNP-off range from its working level. The levels measured again on the new loop are in
        ``doc/startup.rst``.
      - ``start``: partial states, the supply step and EN toggled at every corner and on 20 mismatch samples
-       (startup, startup_mismatch). The forced-mismatch starts from 0.1 to 0.6 uA run by hand in
-       ``benches/blocks/startup_block.sp`` and are listed in ``signoff/pending``.
+       (startup, startup_mismatch). ``forced``: the review's mismatch forced on the core as simulated
+       (extracted or schematic), with MN2 0.2 mV stronger and weaker, EN from zero and starts from 0.1 to
+       0.6 uA, at every corner (startup_forced_mismatch).
    * - DR12
      - With g on MN1's drain the x copy's increment reaches g at once while MN1's cancelling increment comes
        through vn, so above the vn pole the loop's sign flips: a right-half-plane zero near 30 to 40 kHz.

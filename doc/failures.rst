@@ -217,6 +217,8 @@ mode of vn with a time constant of about 6 us at tt (the held run's own record),
 to 0.5% and VREF up to 0.2% off their DC values. A wake at each supply, run alone for 200 us, gave 1.0041
 uA at 1.62 V and 1.0081 uA at 1.95 V where the held slots had read 1.0012 and 1.0130 (1 uA range, code
 14, tt, 27 C). Each supply now gets its own wake-up, with EN low while the supply moves, and the held
-points agree with the lone runs to the fourth digit. The trim rows' figures moved with it, by the amounts
-shown in the README's table. The recovery from a supply step itself is a property of the core, the same
+points agree with the lone runs to the fourth digit. In the whole run at commit b72a228 the IREF error
+after trim came to 1.03% (ff) against 1.42% (ss) in the last whole run before the fix, the error over the
+mismatch samples to 1.58% against 1.69%, and the TC after trim to 66.9 and 71.8 ppm/C (1 uA and 4 uA, ff)
+against 76.2 and 71.0. The recovery from a supply step itself is a property of the core, the same
 slow mode that sets the wake-up, and the datasheet gives it.

@@ -113,6 +113,18 @@ and 1 ms with EN high, a ramp that lingers at 1.0 to 1.4 V for 500 us, and a sup
 1.62 V. Every case that ran ended with the pull off and VREF at 0.909 to 0.912 V 40 us after its event:
 all twelve at tt and ss, and eleven at ff, where the run was stopped before the supply step.
 
+That deck applies only the stronger MN2, and the weaker one is the adverse sign. With the start-up's
+decision inverter broken (the planted fault's netlist, tt, by hand), the released starts at 0.1 and 0.3
+uA stayed at 0.08 and 0.11 V with MN2 0.2 mV weaker, while with it stronger every partial start still
+reached 0.90 V. The ``forced`` bench (``python3 -m cuarta.forced``) therefore runs both signs in sign-off.
+It finds MN2's fingers and y's R3 chain in the netlist that signoff simulates, so it works on the extracted
+core, and feeds MN2's gate through a 0.2 mV source and the chain's bottom through a source that adds 0.2%
+of the chain's drop. It then starts the macro from EN with no initial state and from core currents of 0.1,
+0.3, 0.5 and 0.6 uA with the start-up released, and 0.3 uA engaged. In ``signoff sim signoff/cuarta.toml
+forced`` at tt, ss and ff (extracted core, before it was added to the configuration) every case ended with
+the start-up released and VREF at 0.892 to 0.906 V, the lowest with MN2 weaker. The row
+startup_forced_mismatch holds it to 0.8 to 1.2 V.
+
 The wake-up itself is measured by the ``wake`` bench. With the start-up above, VREF is within 1% of its
 settled value 5.0 to 19.3 us after EN at the three sign-off corners and supplies (extracted core,
 ``signoff sim signoff/cuarta.toml wake`` at tt, ss and ff with ``--at vdd=1.62,1.8,1.95``, commit

@@ -7,8 +7,9 @@ its bias from one block. The core merges the modified load of the paper "Low Vol
 References with Temperature Compensated Reference Current Output" (Section 5) into the bandgap core, which
 gives VREF and IREF separate temperature compensation.
 
-Supply is 1.62 to 1.95 V and temperature 0 to 70 C. Everything here is transistor-level SPICE on the
-kit's sky130 models, simulated in ngspice. The core is drawn in Magic from the kit's device generators
+Supply is 1.62 to 1.95 V and temperature 0 to 70 C. The macro is transistor-level SPICE on the
+kit's sky130 models, simulated in ngspice, and a Verilog-A model fitted to those runs at each corner
+stands in for the macro in longer simulations. The core is drawn in Magic from the kit's device generators
 (`layout/cuarta_core.tcl`), and every bench of the macro simulates its extracted netlist.
 
 ![The drawn core](doc/cuarta_core_layout.png)
@@ -50,12 +51,15 @@ kit's sky130 models, simulated in ngspice. The core is drawn in Magic from the k
 ## Results
 
 The figures below come from one whole `signoff run signoff/cuarta.toml` (run through `.ci/run` on a clean
-clone of commit fcb9edd, whose circuits and benches are those of this table's commit), at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C, high resistors
-and capacitors) and ff (1.95 V, 70 C, low), with the wake, PSRR and start rows also at the other supplies.
+clone of commit b72a228, whose circuits and benches are those of this table's commit), at the corners tt
+(1.8 V, 27 C), ss (1.62 V, 0 C, high resistors and capacitors) and ff (1.95 V, 70 C, low), with the wake,
+PSRR and start rows also at the other supplies.
 The core is the extracted netlist of its drawn layout (capacitance only) and the start-up, trim array and
 power-down block are schematics with estimated wire loads. Each figure is the worst over the corners,
-supplies and, where a row has them, the 20 fixed-seed mismatch samples. None comes from a model. Open rows
-are listed with their reasons in `signoff/pending`.
+supplies and, where a row has them, the 20 fixed-seed mismatch samples. None comes from a model, except
+that the model row compares the model with these transistors. The datasheet, `doc/datasheet.rst`, gives
+the same run's figures with their minimum, typical and maximum, and its curves. Open items are listed with
+their reasons in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -65,10 +69,10 @@ are listed with their reasons in `signoff/pending`.
 | VREF temperature coefficient, 0 to 70 C | 75 ppm/C (stretch 45) | 45.6 ppm/C | ff | met (stretch missed) |
 | the same, mismatch | 75 ppm/C | 63.2 ppm/C | tt sample 20 | met |
 | VREF rejection at 1 kHz, 1.62 V | 40 dB | 43.7 dB | ff | met |
-| IREF temperature coefficient after trim, 1 uA | 150 ppm/C | 76.2 ppm/C | ff | met |
-| IREF temperature coefficient after trim, 4 uA | 150 ppm/C | 71.0 ppm/C | ff | met |
-| IREF error after trim, supply and temperature | 5% | 1.42% | ss | met |
-| the same, mismatch at tt, ss and ff | 5% | 1.69% | tt sample 16 | met |
+| IREF temperature coefficient after trim, 1 uA | 150 ppm/C | 66.9 ppm/C | ff | met |
+| IREF temperature coefficient after trim, 4 uA | 150 ppm/C | 71.8 ppm/C | ff | met |
+| IREF error after trim, supply and temperature | 5% | 1.03% | ff | met |
+| the same, mismatch at tt, ss and ff | 5% | 1.58% | ff sample 10 | met |
 | IREF error at code 16 before trim (reported) | none | 3.5% (tt) to 20.5% | | reported |
 | Largest trim step | 2% | 1.79% | ff | met |
 | EN to VREF within 1% | 20 us (stretch 5) | 19.3 us | ss, 1.8 V | met (stretch missed) |
@@ -78,11 +82,12 @@ are listed with their reasons in `signoff/pending`.
 | VREF after every start-up case | 0.8 to 1.2 V | 0.909 V | tt | met |
 | the same, mismatch | 0.8 to 1.2 V | 0.863 V | tt sample 20 | met |
 | Ringing after a current kick into vp | 20% | 0.001% | ss | met |
-| Model against transistors on IREF | 2% | not built | | open |
+| Model against transistors on IREF | 2% | 0.043% | ss | met |
 | Core loop gain at DC (project row) | at least 10 | 127 | ff | met |
 | Core loop phase margin (project row) | at least 45 deg | 73.3 deg | ss | met |
 | IREF spread at code 16, sigma over mean (project row) | 2.5% | 2.43% (2.54% over 100 samples) | tt, 20 samples | met, at the edge |
 | VREF spread after wake-up, sigma over mean (project row) | 2.5% | 2.33% | tt, 20 samples | met |
+| VREF after start-up under the review's forced mismatch (project row) | 0.8 to 1.2 V | 0.892 V | tt | met |
 | VREF TC of the drawn core alone (`signoff/cuarta_core.toml`) | 75 ppm/C | 47.4 ppm/C | ff | met |
 
 Two of these margins are thin. The VREF wake-up at ss and 1.8 V is 0.7 us inside its limit, and at the
@@ -94,6 +99,8 @@ tap copies' mismatch, are in `doc/failures.rst`.
 
 The drawn core passes DRC (Magic's full rules and the kit's KLayout deck) and LVS in
 `signoff/cuarta_core.toml`, whose two planted faults (one Q2 emitter open, Q2 of seven units) are caught.
+The macro's own planted faults, the start-up's pull-down never driven and a trim bit built at half its
+weight, are caught by iq_active and trim_step in the same run.
 The loop's crossover lies between 134 and 267 kHz over the corners and crossings. The resistor TC that set
 the core's ratios is in `doc/restc.rst`, the start-up's levels in `doc/startup.rst`, the trim array in
 `doc/trim.rst`, the crossings of the ranges in `doc/crossings.rst` and the review table in
@@ -101,7 +108,7 @@ the core's ratios is in `doc/restc.rst`, the start-up's levels in `doc/startup.r
 
 ## Getting started
 
-The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy and pytest,
+The project needs ngspice, the sky130A kit under `$PDK_ROOT`, OpenVAF, Python 3.11 with numpy, scipy, pytest and matplotlib,
 and `signoff`, the sign-off tool of this workplace, which judges every figure against the locked limits.
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the list of open items in `signoff/pending`.
@@ -123,6 +130,16 @@ One bench at one corner while designing, for example the wake-up at the slow cor
 
     make sim BENCH=wake CORNER=ss
 
+Compile the Verilog-A model, fit its card at one corner with the model bench, and run the records that are
+too long for CI on it, the whole trim map and 100 EN cycles at three duty cycles (`doc/model.rst`):
+
+    make model
+    make trim-map duty CORNER=tt
+
+Redraw the datasheet's curves from the last whole sign-off run:
+
+    make plots
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -130,7 +147,8 @@ One bench at one corner while designing, for example the wake-up at the slow cor
 | `cells/` | one block a file as a SPICE subcircuit, and the macro netlist `cuarta.spice` above them |
 | `benches/` | ngspice decks, one for each sign-off bench, their shared fixture, and design-time decks in `blocks/` |
 | `layout/` | `cuarta_core.tcl`, the Magic script that draws the core; `make layout` writes its GDS under `build/` |
-| `cuarta/` | Python: bench post-processing, measures, an ngspice session and the trim search |
+| `model/` | `cuarta.va`, the Verilog-A model of the macro; `make model` compiles it with OpenVAF under `build/` |
+| `cuarta/` | Python: bench post-processing, measures, an ngspice session, the trim search, the model fit and its records, and the curves of a run |
 | `tests/` | pytest tests of the Python code, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the macro and of the drawn core, the copies of the locked limits and the list of open items |
-| `doc/` | the design review table, the start-up and resistor notes, and the design failures met so far |
+| `doc/` | the datasheet and its curves with their script, the model note, the design review table, the start-up, resistor, trim and crossings notes, and the design failures met so far |
