@@ -92,7 +92,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from one whole sign-off run, ``signoff run signoff/cuarta.toml`` through ``.ci/run`` on a
-clean clone of commit b72a228, whose circuits are those of this page. The core is simulated from the
+clean clone of commit bebac93, whose circuits are those of this page. The core is simulated from the
 extracted netlist of its drawn layout (capacitance only) and the start-up, trim array and power-down block
 from their schematics with estimated wire loads. The sign-off corners are tt (1.8 V, 27 C), ss (1.62 V,
 0 C, high resistors and capacitors) and ff (1.95 V, 70 C, low resistors and capacitors), and the wake-up and

@@ -63,8 +63,8 @@ figure, and ``model.iref_err_pct``, the largest IREF difference, which the row m
 Results
 -------
 
-From ``signoff sim signoff/cuarta.toml model --corner CORNER`` at commit ecb9461, one run a corner, on the
-extracted core and the schematics of the other blocks:
+From the model bench of the whole sign-off run at commit bebac93 (``signoff run signoff/cuarta.toml``
+through ``.ci/run`` on a clean clone), on the extracted core and the schematics of the other blocks:
 
 .. list-table:: Model against transistors
    :header-rows: 1

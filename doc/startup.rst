@@ -120,9 +120,9 @@ reached 0.90 V. The ``forced`` bench (``python3 -m cuarta.forced``) therefore ru
 It finds MN2's fingers and y's R3 chain in the netlist that signoff simulates, so it works on the extracted
 core, and feeds MN2's gate through a 0.2 mV source and the chain's bottom through a source that adds 0.2%
 of the chain's drop. It then starts the macro from EN with no initial state and from core currents of 0.1,
-0.3, 0.5 and 0.6 uA with the start-up released, and 0.3 uA engaged. In ``signoff sim signoff/cuarta.toml
-forced`` at tt, ss and ff (extracted core, before it was added to the configuration) every case ended with
-the start-up released and VREF at 0.892 to 0.906 V, the lowest with MN2 weaker. The row
+0.3, 0.5 and 0.6 uA with the start-up released, and 0.3 uA engaged. In the whole sign-off run at commit
+bebac93 (``signoff run signoff/cuarta.toml`` through ``.ci/run``, extracted core) every case at tt, ss and
+ff ended with the start-up released and VREF at 0.892 to 0.906 V, the lowest with MN2 weaker. The row
 startup_forced_mismatch holds it to 0.8 to 1.2 V.
 
 The wake-up itself is measured by the ``wake`` bench. With the start-up above, VREF is within 1% of its

@@ -51,7 +51,7 @@ stands in for the macro in longer simulations. The core is drawn in Magic from t
 ## Results
 
 The figures below come from one whole `signoff run signoff/cuarta.toml` (run through `.ci/run` on a clean
-clone of commit b72a228, whose circuits and benches are those of this table's commit), at the corners tt
+clone of commit bebac93, whose circuits and benches are those of this table's commit), at the corners tt
 (1.8 V, 27 C), ss (1.62 V, 0 C, high resistors and capacitors) and ff (1.95 V, 70 C, low), with the wake,
 PSRR and start rows also at the other supplies.
 The core is the extracted netlist of its drawn layout (capacitance only) and the start-up, trim array and
