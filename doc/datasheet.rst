@@ -280,10 +280,12 @@ model, at the corner's own supply and temperature.
      - %
      - 2
 
-The wake-up depends on the supply much more than on the corner. At tt the VREF wake-up is 5.6 us at
-1.8 V and 19.0 us at 1.62 V, because at low supply the core reaches its working point from below along a
-slow mode of its NMOS gate line vn, while at 1.8 V and above it overshoots and comes back fast. The wake-up
-at every corner and supply is in the table below.
+The wake-up depends on the supply more than on the corner, and not monotonically. After the start-up lets
+go, the core reaches its working point along a slow mode of its NMOS gate line vn, from below at 1.62 V at
+tt and ff and from above after an overshoot at the higher supplies. Where the release leaves the core close
+to its working point (tt and ff at 1.8 V, ss at 1.62 V) both outputs are in their bands within 5 to 10 us,
+and elsewhere the tail of the slow mode sets 13 to 19 us. The wake-up at every corner and supply is in the
+table below.
 
 .. list-table:: Wake-up in us, VREF within 1% / IREF within 2% (both ranges alike within 0.03 us)
    :header-rows: 1

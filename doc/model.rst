@@ -2,9 +2,9 @@ Behavioural model
 =================
 
 ``model/cuarta.va`` models the macro for the chip's own simulations and for records too long for the
-transistors. It has the macro's eleven pins, no events and no internal timers, so ngspice can run it in
-any analysis. ``make model`` compiles it with OpenVAF into ``build/model/cuarta.osdi``, which a deck loads
-with ``pre_osdi`` (or ``osdi`` in a control block) before it instantiates a card such as
+transistors. It has the macro's eleven pins and no events or internal timers, so ngspice runs it in DC
+and transient alike. ``make model`` compiles it with OpenVAF into ``build/model/cuarta.osdi``, which
+ngspice loads with its ``osdi`` command before it reads a netlist that instantiates a card, for example
 
     Ndut VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE VREF IREF cuarta_fitted
 
@@ -103,7 +103,7 @@ What the model leaves out
 
 The model reproduces each output's settling time at the three supplies, not the shape of the wake-up. The
 transistors overshoot at 1.8 V and above (VREF up to 1.66 times its final value at ss and 1.95 V) and
-approach from below at 1.62 V, and the model rises monotonically at every supply. Between the three
+approach from below at 1.62 V at tt and ff, and the model rises monotonically at every supply. Between the three
 supplies the time constant is interpolated by its exponent, which the runs do not check. The supply
 currents have no supply term, and the wake time constants no temperature term, since each corner fixes
 both. The model has no mismatch, no supply rejection beyond the static vref_vdd and iref_vdd terms, no

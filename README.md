@@ -103,8 +103,8 @@ The macro's own planted faults, the start-up's pull-down never driven and a trim
 weight, are caught by iq_active and trim_step in the same run.
 The loop's crossover lies between 134 and 267 kHz over the corners and crossings. The resistor TC that set
 the core's ratios is in `doc/restc.rst`, the start-up's levels in `doc/startup.rst`, the trim array in
-`doc/trim.rst`, the crossings of the ranges in `doc/crossings.rst` and the review table in
-`doc/design_review.rst`.
+`doc/trim.rst`, the crossings of the ranges in `doc/crossings.rst`, the Verilog-A model with its fit and
+records in `doc/model.rst`, and the review table in `doc/design_review.rst`.
 
 ## Getting started
 
