@@ -294,14 +294,23 @@ def transistor_runs(folder, header, netlist, root, supply, temperature):
     return sweep, fit_points, held, codes, wake
 
 
+def model_deck(folder, header, card_path, root, name, extra=()):
+    """The bench fixture around a fitted card, with extra lines before the macro."""
+    includes = [Path(header).resolve(), Path(os.environ["PDK_ROOT"], trim.STANDARD_CELLS),
+                Path(root, "benches/fixture.spice").resolve(), Path(card_path).resolve()]
+    for path in includes:
+        if not path.is_file():
+            raise FileNotFoundError(f"no {path}")
+    deck = Path(folder) / f"{name}.sp"
+    text = f"* cuarta {name}\n" + "".join(f'.include "{path}"\n' for path in includes)
+    deck.write_text(text + "".join(f"{line}\n" for line in extra) + MODEL_DUT + "\n.end\n")
+    return deck
+
+
 def write_model_deck(folder, header, card, root):
-    deck = Path(folder) / "model_fitted.sp"
     card_path = Path(folder) / f"{MODEL_NAME}.spice"
     card_path.write_text(card)
-    includes = [Path(header).resolve(), Path(os.environ["PDK_ROOT"], trim.STANDARD_CELLS),
-                Path(root, "benches/fixture.spice").resolve(), card_path.resolve()]
-    deck.write_text("* cuarta model\n" + "".join(f'.include "{path}"\n' for path in includes) + MODEL_DUT + "\n.end\n")
-    return deck
+    return model_deck(folder, header, card_path, root, "model_fitted")
 
 
 def model_runs(folder, header, card, root, codes, supply, temperature):
@@ -343,7 +352,7 @@ def main():
         model_held, model_wake = model_runs(folder, header, model_card(parameters), Path.cwd(), codes, supply,
                                               temperature)
         lines = report(parameters, residuals, held, model_held, wake, model_wake, codes)
-    except (NgspiceError, ValueError) as error:
+    except (NgspiceError, ValueError, FileNotFoundError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -13,12 +13,9 @@ from pathlib import Path
 import numpy as np
 
 from cuarta.measure import checked_record, error_pct, pick_code, settle_time
+from cuarta.model import BITS, MODEL_NAME, model_deck
 from cuarta.ngspice import NgspiceError, Session
-from cuarta.trim import CODES, RANGES, STANDARD_CELLS, UNTRIMMED_CODE, Point
-
-MODEL_NAME = "cuarta_fitted"
-DUT = f"VIDD VDD vdd_macro DC 0\nNdut vdd_macro 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE VREF IREF {MODEL_NAME}"
-BITS = 5
+from cuarta.trim import CODES, RANGES, UNTRIMMED_CODE, Point, check_temperature
 
 # trim map
 MAP_TEMPERATURES = tuple(10.0 * index for index in range(8))
@@ -50,7 +47,6 @@ GRID_SPACING = 100e-9
 GRID_SPAN = 60e-6
 MAX_STEP = 100e-9
 
-_TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP = (\S+)")
 _CARD_PARAMETER = re.compile(r"^\+\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -108,15 +104,10 @@ def check_inputs(card, header, osdi):
 
 
 def write_deck(folder, header, card, name, extra=()):
-    deck = Path(folder) / f"{name}.sp"
-    includes = [Path(header).resolve(), Path(os.environ["PDK_ROOT"], STANDARD_CELLS),
-                Path(__file__).resolve().parent.parent / "benches/fixture.spice", Path(card).resolve()]
-    for path in includes:
-        if not path.is_file():
-            raise InputError(f"no {path}")
-    text = f"* cuarta records {name}\n" + "".join(f'.include "{path}"\n' for path in includes)
-    deck.write_text(text + "".join(f"{line}\n" for line in extra) + DUT + "\n.end\n")
-    return deck
+    try:
+        return model_deck(folder, header, card, Path(__file__).resolve().parent.parent, name, extra)
+    except FileNotFoundError as error:
+        raise InputError(str(error)) from None
 
 
 def open_session(folder, osdi, deck, name):
@@ -499,9 +490,7 @@ def duty_run(session, folder, label, period, cycles, code):
     text = session.run(*pin_commands(DUTY_RANGE, code, supply, en_pwl(period, cycles, supply)),
                        f"option temp={DUTY_TEMPERATURE:g}", f"save {' '.join(DUTY_VECTORS)}",
                        f"tran {TRAN_STEP:g} {stop:.12g} 0 {period / 10:g}")
-    simulated = [float(value) for value in _TEMPERATURE_LINE.findall(text)]
-    if len(simulated) != 1 or abs(simulated[0] - DUTY_TEMPERATURE) > 1e-6:
-        raise NgspiceError(f"asked for {DUTY_TEMPERATURE:g} C, ngspice reported {simulated or 'no temperature'}")
+    check_temperature(text, DUTY_TEMPERATURE)
     path = Path(folder) / f"duty_{label}.txt"
     session.run(f"wrdata {path} {' '.join(DUTY_VECTORS)}", "destroy all")
     table = read_table(path, ("time", *DUTY_VECTORS))
