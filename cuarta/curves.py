@@ -177,9 +177,8 @@ class Wake:
 
 
 def final_value(time, signal):
-    """Mean over the last part of the record after EN, as the settling time takes it."""
-    tail = signal[time >= time[-1] - measure.FINAL_FRACTION * (time[-1] - EN_EDGE)]
-    final = float(tail.mean())
+    """The settling time's final value after EN."""
+    final = measure.final_value(time, signal, EN_EDGE)
     if final == 0:
         raise ValueError("the final value is zero")
     return final

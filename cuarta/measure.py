@@ -56,6 +56,11 @@ def _tail(time, signal, begin, fraction, what):
     return chosen
 
 
+def final_value(time, signal, start):
+    """Mean of the last part of the record after start, the value a settling time is measured to."""
+    return float(_tail(time, signal, start, FINAL_FRACTION, "final value").mean())
+
+
 def read_values(text):
     """Every 'name = number' line of ngspice output, as {lower-case name: [values]}."""
     found = {}
@@ -102,7 +107,7 @@ def settle_time(time, signal, start, band):
     time, signal = time[after], signal[after]
     if time.size < MIN_SAMPLES:
         raise ValueError(f"only {time.size} samples after start, need {MIN_SAMPLES}")
-    final = _tail(time, signal, start, FINAL_FRACTION, "final value").mean()
+    final = final_value(time, signal, start)
     if final == 0:
         raise ValueError("final value is zero, so a relative band has no width")
     width = band * abs(final)
@@ -140,7 +145,7 @@ def ring_pct(time, signal, kick):
     time, signal = time[after], signal[after]
     if time.size < MIN_SAMPLES:
         raise ValueError(f"only {time.size} samples after the kick, need {MIN_SAMPLES}")
-    final = _tail(time, signal, kick, FINAL_FRACTION, "final value").mean()
+    final = final_value(time, signal, kick)
     step = final - initial
     if abs(step) <= 1e-6 * max(abs(initial), abs(final)):
         raise ValueError(f"no step to judge ringing against ({initial:g} to {final:g})")
