@@ -222,3 +222,22 @@ after trim came to 1.03% (ff) against 1.42% (ss) in the last whole run before th
 mismatch samples to 1.58% against 1.69%, and the TC after trim to 66.9 and 71.8 ppm/C (1 uA and 4 uA, ff)
 against 76.2 and 71.0. The recovery from a supply step itself is a property of the core, the same
 slow mode that sets the wake-up, and the datasheet gives it.
+
+Duty record too short for the slow corner's wake-up
+---------------------------------------------------
+
+The first duty record held EN high for 25 us a cycle. On the ss card (``make duty CORNER=ss`` at the
+commit before 9320f92, model) it stopped with "signal still drifts by more than a tenth of the 1.000% band",
+because at 1.8 V the ss wake-up takes 19.3 us and 25 us leaves VREF still moving at the end of the high
+phase, so no settled final value exists. EN now stays high for 50 us, and the ss record gives 19.33 us in
+every cycle.
+
+Hand deck of the review's start case
+------------------------------------
+
+The design-time start-up deck applied the review's mismatch with MN2 0.2 mV stronger only, and lengthened
+y's bottom R3 segment as if it had two head resistors where the kit's res_high_po has one, which added
+0.204% instead of 0.2%. The ``forced`` bench, written for sign-off, ran both signs and found the weaker MN2
+to be the adverse one: with the start-up's decision inverter broken, released starts at 0.1 and 0.3 uA
+stayed near 0.1 V with it and reached 0.90 V with the stronger one (tt, by hand on the patched netlist).
+The hand deck's length formula now counts one head, and the sign-off bench runs both signs.
