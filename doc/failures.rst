@@ -226,8 +226,8 @@ slow mode that sets the wake-up, and the datasheet gives it.
 Duty record too short for the slow corner's wake-up
 ---------------------------------------------------
 
-The first duty record held EN high for 25 us a cycle. On the ss card (``make duty CORNER=ss`` at the
-commit before 9320f92, model) it stopped with "signal still drifts by more than a tenth of the 1.000% band",
+The first duty record held EN high for 25 us a cycle. On the ss card (``make duty CORNER=ss`` at commit
+ecb9461, model) it stopped with "signal still drifts by more than a tenth of the 1.000% band",
 because at 1.8 V the ss wake-up takes 19.3 us and 25 us leaves VREF still moving at the end of the high
 phase, so no settled final value exists. EN now stays high for 50 us, and the ss record gives 19.33 us in
 every cycle.
