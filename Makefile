@@ -6,7 +6,7 @@ CONFIG := signoff/cuarta.toml
 CORE_CONFIG := signoff/cuarta_core.toml
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
-.PHONY: all check test signoff typical restc sim layout layout-png model fit trim-map duty plots clean
+.PHONY: all check test signoff typical restc sim wake-split layout layout-png model fit trim-map duty plots clean
 
 all: test
 
@@ -28,6 +28,13 @@ BENCH ?= func
 CORNER ?= tt
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# where the wake-up spends its time, at the nine corner and supply points and the three kicks (doc/wake.rst)
+SPLIT_OUT ?= build/wake_split
+wake-split: layout model
+	signoff sim $(CONFIG) split --corner tt,ss,ff --at vdd=1.62,1.8,1.95 --out $(SPLIT_OUT)/wake
+	signoff sim $(CONFIG) kick --corner tt,ss,ff --at vdd=1.8 --out $(SPLIT_OUT)/kick
+	$(PYTHON) -m cuarta.split table $(SPLIT_OUT)/wake $(SPLIT_OUT)/kick
 
 # resistor TC of the candidate segment shapes, from the kit's typical models
 restc: build/restc/run.log
