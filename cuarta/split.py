@@ -15,14 +15,18 @@ KICK_TIME = 40e-6
 SETTLE_BANDS = {"vref": 0.01, "iref": 0.02}
 
 # the tail of the wake-up, as a share of the final value, and of the kick, as a share of its peak
-# Above 1% the wake-up still holds the fast loop's ringing and the recovery from the overshoot.
-WAKE_TAIL = (0.01, 0.001)
+# Where the release leaves the slow mode little to do (tt and ff at 1.8 V), the fast loop's ringing still
+# shows down to a few tenths of a percent.
+WAKE_TAIL = (0.003, 0.0003)
 KICK_TAIL = (0.2, 0.01)
 MIN_FIT_SAMPLES = 10
+TAIL_SPAN = 3
+TAIL_BEND = 0.2
 
 WAKE_FIGURES = ("release_us", "i_release_ua", "i_final_ua", "i_release_err_pct", "vn_release_err_pct",
                 "vref_peak_ratio", "vref_peak_us", "iref_peak_ratio", "iref_peak_us", "t_vref_us", "t_iref_us",
                 "tau_vref_us", "tau_iref_us", "tau_i_us", "vref_slow_err_pct")
+PEAK_TIMES = {"vref_peak_us": "vref", "iref_peak_us": "iref"}
 KICK_FIGURES = ("tau_vref_us", "tau_g_us", "tau_vn_us", "tau_i_us")
 KICK_SIGNALS = ("vref", "g", "vn", "i")
 WAKE_POINTS = [(corner, vdd) for corner in ("tt", "ss", "ff") for vdd in ("1.62", "1.8", "1.95")]
@@ -77,10 +81,11 @@ class Tail:
 
 
 def tail_fit(time, signal, start, final, high, low):
-    """Fit of log |signal - final| from the last exit above high to the last exit above low.
+    """Fit of log |signal - final| over the tail: down from high, or from the peak after the error's last
+    change of sign where that is lower, to the last exit above low.
 
-    high and low are magnitudes of the error. The error must keep one sign in that stretch, or the tail is
-    not a decay and no time constant is given.
+    high and low are magnitudes of the error. The stretch must fall by a factor of TAIL_SPAN at least and
+    stay within TAIL_BEND of one exponential, or no time constant is given.
     """
     time, signal = measure.checked_record(time, signal)
     final = measure._scalar(final, "final")
@@ -88,21 +93,31 @@ def tail_fit(time, signal, start, final, high, low):
         raise ValueError(f"the tail needs 0 < low < high, got {low:g} and {high:g}")
     after = time >= start
     time, error = time[after], signal[after] - final
-    above_high = np.nonzero(np.abs(error) > high)[0]
-    if above_high.size == 0:
-        raise ValueError(f"the error never exceeds {high:g} after {start:g}")
     above_low = np.nonzero(np.abs(error) > low)[0]
-    if above_low[-1] == time.size - 1:
+    if above_low.size == 0:
+        raise ValueError(f"the error never exceeds {low:g} after {start:g}")
+    end = above_low[-1] + 1
+    if end == time.size:
         raise ValueError(f"the error is still above {low:g} at the end of the record")
-    stretch = slice(above_high[-1] + 1, above_low[-1] + 1)
-    time, error = time[stretch], error[stretch]
+
+    # the last lobe of the error before it stays below low
+    changes = np.nonzero(np.sign(error[1:end]) != np.sign(error[:end - 1]))[0]
+    first = changes[-1] + 1 if changes.size else 0
+    lobe = np.abs(error[first:end])
+    above_high = np.nonzero(lobe > high)[0]
+    first += above_high[-1] + 1 if above_high.size else int(np.argmax(lobe))
+    time, error = time[first:end], error[first:end]
     if time.size < MIN_FIT_SAMPLES:
-        raise ValueError(f"only {time.size} samples between the tail's bounds, need {MIN_FIT_SAMPLES}")
-    if not (np.all(error > 0) or np.all(error < 0)):
-        raise ValueError("the error changes sign inside the tail")
-    slope, intercept = np.polyfit(time - time[0], np.log(np.abs(error)), 1)
+        raise ValueError(f"only {time.size} samples in the tail, need {MIN_FIT_SAMPLES}")
+    if np.abs(error[0]) < TAIL_SPAN * low:
+        raise ValueError(f"the tail falls only from {abs(error[0]):g} to {low:g}")
+    logarithm = np.log(np.abs(error))
+    slope, intercept = np.polyfit(time - time[0], logarithm, 1)
     if slope >= 0:
         raise ValueError("the tail's error does not decay")
+    bend = np.max(np.abs(logarithm - (intercept + slope * (time - time[0]))))
+    if bend > TAIL_BEND:
+        raise ValueError(f"the tail is not one exponential: the fit misses by up to {np.expm1(bend):.0%}")
     return Tail(float(-1 / slope), float(time[0]), float(np.sign(error[0]) * np.exp(intercept)))
 
 
@@ -110,7 +125,7 @@ def wake_figures(time, vref, iref, icore, vn, pull, supply, start=EN_EDGE):
     """The wake-up's split at one point, every time from start (EN's edge).
 
     vref_slow_err_pct is the slow mode's share of the release error: VREF's tail fit taken back to the
-    release.
+    release. A peak's time is given only where the peak leaves the settling band.
     """
     for signal in (vref, iref, icore, vn, pull):
         measure.checked_record(time, signal)
@@ -126,22 +141,15 @@ def wake_figures(time, vref, iref, icore, vn, pull, supply, start=EN_EDGE):
     i_release = value_at(time, icore, release)
     vn_release = value_at(time, vn, release)
 
-    # peaks after the release: IREF has a glitch of some tens of ns at EN's edge that is no overshoot
-    vref_peak, vref_when = peak(time, vref, release)
-    iref_peak, iref_when = peak(time, iref, release)
     high, low = WAKE_TAIL
     tails = {name: tail_fit(time, signal, start, finals[name], high * finals[name], low * finals[name])
              for name, signal in (("vref", vref), ("iref", iref), ("i", icore))}
-    return {
+    figures = {
         "release_us": (release - start) * 1e6,
         "i_release_ua": i_release * 1e6,
         "i_final_ua": finals["i"] * 1e6,
         "i_release_err_pct": (i_release / finals["i"] - 1) * 100,
         "vn_release_err_pct": (vn_release / finals["vn"] - 1) * 100,
-        "vref_peak_ratio": vref_peak / finals["vref"],
-        "vref_peak_us": (vref_when - start) * 1e6,
-        "iref_peak_ratio": iref_peak / finals["iref"],
-        "iref_peak_us": (iref_when - start) * 1e6,
         "t_vref_us": measure.settle_time(time, vref, start, SETTLE_BANDS["vref"]) * 1e6,
         "t_iref_us": measure.settle_time(time, iref, start, SETTLE_BANDS["iref"]) * 1e6,
         "tau_vref_us": tails["vref"].tau * 1e6,
@@ -149,6 +157,14 @@ def wake_figures(time, vref, iref, icore, vn, pull, supply, start=EN_EDGE):
         "tau_i_us": tails["i"].tau * 1e6,
         "vref_slow_err_pct": tails["vref"].at(release) / finals["vref"] * 100,
     }
+
+    # peaks after the release: IREF has a glitch of some tens of ns at EN's edge that is no overshoot
+    for name, signal in (("vref", vref), ("iref", iref)):
+        value, when = peak(time, signal, release)
+        figures[f"{name}_peak_ratio"] = value / finals[name]
+        if value > finals[name] * (1 + SETTLE_BANDS[name]):
+            figures[f"{name}_peak_us"] = (when - start) * 1e6
+    return figures
 
 
 def kick_tau(time, signal, kick=KICK_TIME):
@@ -165,7 +181,7 @@ def kick_tau(time, signal, kick=KICK_TIME):
 
 
 def _format(figures, names):
-    return [f"{name} = {figures[name]:.6g}" for name in names]
+    return [f"{name} = {figures[name]:.6g}" for name in names if name in figures]
 
 
 def wake(folder, text):
@@ -191,11 +207,17 @@ BENCHES = {"wake": wake, "kick": kick}
 
 
 def _figures(line_list, names, where):
+    """The named figures, each printed once. A peak's time may be absent only for a peak inside its band."""
     found = measure.read_values("\n".join(line_list))
-    missing = [name for name in names if len(found.get(name, [])) != 1]
+    needed = [name for name in names if name not in PEAK_TIMES]
+    for name, signal in PEAK_TIMES.items():
+        ratio = found.get(f"{signal}_peak_ratio", [])
+        if name in names and (name in found or len(ratio) != 1 or ratio[0] > 1 + SETTLE_BANDS[signal]):
+            needed.append(name)
+    missing = [name for name in needed if len(found.get(name, [])) != 1]
     if missing:
         raise ValueError(f"{where}: no single figure {', '.join(missing)}: {' | '.join(line_list)}")
-    return {name: found[name][0] for name in names}
+    return {name: found[name][0] for name in needed}
 
 
 def point_folder(run, bench, corner, vdd):
@@ -222,7 +244,8 @@ def table(wake_run, kick_run):
                ("vref_slow_err_pct", "slow err %", 1)]
     lines = ["corner vdd   " + " ".join(f"{title:>11}" for _, title, _ in columns)]
     for corner, vdd, figures in wake_rows:
-        lines.append(f"{corner:<6} {vdd:<5}" + " ".join(f"{figures[key]:11.{digits}f}" for key, _, digits in columns))
+        cells = [f"{figures[key]:11.{digits}f}" if key in figures else f"{'-':>11}" for key, _, digits in columns]
+        lines.append(f"{corner:<6} {vdd:<5}" + " ".join(cells))
     lines.append("")
     lines.append("kick at 40 us   " + " ".join(f"{name:>11}" for name in KICK_FIGURES))
     for corner, vdd, figures in kick_rows:

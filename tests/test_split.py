@@ -62,20 +62,33 @@ def test_tail_fit_finds_tau_from_either_side():
 def test_tail_fit_takes_the_slow_mode_under_a_fast_one():
     time = np.linspace(0, 60e-6, 12001)
     signal = 1 + 0.5 * np.exp(-time / 0.5e-6) + 0.04 * np.exp(-time / 5e-6)
-    assert split.tail_fit(time, signal, 0, 1, 0.01, 0.001).tau == pytest.approx(5e-6, rel=0.01)
+    assert split.tail_fit(time, signal, 0, 1, *split.WAKE_TAIL).tau == pytest.approx(5e-6, rel=0.01)
+
+
+def test_tail_fit_starts_after_the_last_change_of_sign():
+    time = np.linspace(0, 60e-6, 12001)
+    # an overshoot that comes back under the final value and creeps up with 5 us
+    signal = 1 + 0.3 * np.exp(-time / 1e-6) - 0.02 * np.exp(-time / 5e-6)
+    tail = split.tail_fit(time, signal, 0, 1, *split.WAKE_TAIL)
+    assert tail.tau == pytest.approx(5e-6, rel=0.01)
+    assert tail.error < 0
 
 
 def test_tail_fit_refuses_ringing_rising_and_unsettled_errors():
-    time = np.linspace(0, 60e-6, 6001)
-    ringing = 1 + 0.05 * np.cos(2 * np.pi * time / 10e-6) * np.exp(-time / 8e-6)
-    with pytest.raises(ValueError, match="sign"):
-        split.tail_fit(time, ringing, 0, 1, 0.01, 0.001)
-    with pytest.raises(ValueError):
+    time = np.linspace(0, 100e-6, 10001)
+    # a slow ring bends the last lobe, a fast one leaves it too small to fit
+    slow_ring = 1 + 0.05 * np.cos(2 * np.pi * time / 30e-6) * np.exp(-time / 5e-6)
+    with pytest.raises(ValueError, match="one exponential"):
+        split.tail_fit(time, slow_ring, 0, 1, 0.01, 0.0003)
+    fast_ring = 1 + 0.05 * np.cos(2 * np.pi * time / 10e-6) * np.exp(-time / 8e-6)
+    with pytest.raises(ValueError, match="falls only"):
+        split.tail_fit(time, fast_ring, 0, 1, 0.01, 0.001)
+    with pytest.raises(ValueError, match="end of the record"):
         split.tail_fit(time, 1 + 0.03 * np.exp(-time / 200e-6), 0, 1, 0.01, 0.001)
     with pytest.raises(ValueError):
-        split.tail_fit(time, 1 + 0.001 * np.exp(-time / 4e-6), 0, 1, 0.01, 0.001)
+        split.tail_fit(time, np.ones_like(time), 0, 1, 0.01, 0.001)
     with pytest.raises(ValueError):
-        split.tail_fit(time, np.ones_like(time), 0, 1, 0.001, 0.01)
+        split.tail_fit(time, 1 + 0.03 * np.exp(-time / 4e-6), 0, 1, 0.001, 0.01)
 
 
 # the wake-up's split on a synthetic wake with known answers
@@ -111,6 +124,23 @@ def test_wake_figures_have_known_answers():
     assert figures["tau_iref_us"] == pytest.approx(3, rel=0.01)
     assert figures["tau_i_us"] == pytest.approx(5, rel=0.01)
     assert figures["vref_slow_err_pct"] == pytest.approx(50, rel=0.01)
+
+
+def test_wake_from_below_has_no_peak_time():
+    time, vref, iref, icore, vn, pull = synthetic_wake()
+    rising = np.where(time >= 4.5e-6, 0.9 * (1 - 0.5 * np.exp(-np.clip(time - 4.5e-6, 0, None) / 4e-6)), 0.0)
+    figures = split.wake_figures(time, rising, iref, icore, vn, pull, SUPPLY)
+    assert figures["vref_peak_ratio"] == pytest.approx(1, abs=1e-3)
+    assert "vref_peak_us" not in figures and "iref_peak_us" in figures
+    assert figures["vref_slow_err_pct"] == pytest.approx(-50, rel=0.01)
+
+
+def test_a_peak_outside_its_band_needs_its_time():
+    names = ("vref_peak_ratio", "vref_peak_us")
+    assert split._figures(["vref_peak_ratio = 1.005"], names, "run") == {"vref_peak_ratio": 1.005}
+    with pytest.raises(ValueError, match="vref_peak_us"):
+        split._figures(["vref_peak_ratio = 1.02"], names, "run")
+    assert split._figures(["vref_peak_ratio = 1.02", "vref_peak_us = 3.1"], names, "run")["vref_peak_us"] == 3.1
 
 
 def test_wake_figures_refuse_bad_supply_and_dead_signals():
