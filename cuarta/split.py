@@ -16,16 +16,17 @@ SETTLE_BANDS = {"vref": 0.01, "iref": 0.02}
 
 # the tail of the wake-up, as a share of the final value, and of the kick, as a share of its peak
 # Where the release leaves the slow mode little to do (tt and ff at 1.8 V), the fast loop's ringing still
-# shows down to a few tenths of a percent.
+# shows down to a few tenths of a percent. After the kick, g comes back up to a fifth of its excursion
+# about 3 us later.
 WAKE_TAIL = (0.003, 0.0003)
-KICK_TAIL = (0.2, 0.01)
+KICK_TAIL = (0.1, 0.01)
 MIN_FIT_SAMPLES = 10
 TAIL_SPAN = 3
 TAIL_BEND = 0.2
 
 WAKE_FIGURES = ("release_us", "i_release_ua", "i_final_ua", "i_release_err_pct", "vn_release_err_pct",
                 "vref_peak_ratio", "vref_peak_us", "iref_peak_ratio", "iref_peak_us", "t_vref_us", "t_iref_us",
-                "tau_vref_us", "tau_iref_us", "tau_i_us", "vref_slow_err_pct")
+                "tau_vref_us", "tau_iref_us", "tau_i_us", "vref_slow_err_pct", "t_vref_cascade_us")
 PEAK_TIMES = {"vref_peak_us": "vref", "iref_peak_us": "iref"}
 KICK_FIGURES = ("tau_vref_us", "tau_g_us", "tau_vn_us", "tau_i_us")
 KICK_SIGNALS = ("vref", "g", "vn", "i")
@@ -125,7 +126,8 @@ def wake_figures(time, vref, iref, icore, vn, pull, supply, start=EN_EDGE):
     """The wake-up's split at one point, every time from start (EN's edge).
 
     vref_slow_err_pct is the slow mode's share of the release error: VREF's tail fit taken back to the
-    release. A peak's time is given only where the peak leaves the settling band.
+    release. t_vref_cascade_us is the plan's estimate from it, the release time plus the tail's time
+    constant times ln(slow error / 1%). A peak's time is given only where the peak leaves the settling band.
     """
     for signal in (vref, iref, icore, vn, pull):
         measure.checked_record(time, signal)
@@ -157,6 +159,8 @@ def wake_figures(time, vref, iref, icore, vn, pull, supply, start=EN_EDGE):
         "tau_i_us": tails["i"].tau * 1e6,
         "vref_slow_err_pct": tails["vref"].at(release) / finals["vref"] * 100,
     }
+    excess = max(abs(figures["vref_slow_err_pct"]) / (SETTLE_BANDS["vref"] * 100), 1)
+    figures["t_vref_cascade_us"] = figures["release_us"] + figures["tau_vref_us"] * np.log(excess)
 
     # peaks after the release: IREF has a glitch of some tens of ns at EN's edge that is no overshoot
     for name, signal in (("vref", vref), ("iref", iref)):
@@ -241,15 +245,15 @@ def table(wake_run, kick_run):
                ("vref_peak_us", "at us", 2), ("iref_peak_ratio", "IREF pk", 3), ("iref_peak_us", "at us", 2),
                ("t_vref_us", "VREF 1% us", 2), ("t_iref_us", "IREF 2% us", 2), ("tau_vref_us", "tau VREF us", 2),
                ("tau_iref_us", "tau IREF us", 2), ("tau_i_us", "tau I us", 2),
-               ("vref_slow_err_pct", "slow err %", 1)]
+               ("vref_slow_err_pct", "slow err %", 1), ("t_vref_cascade_us", "cascade us", 2)]
     lines = ["corner vdd   " + " ".join(f"{title:>11}" for _, title, _ in columns)]
     for corner, vdd, figures in wake_rows:
         cells = [f"{figures[key]:11.{digits}f}" if key in figures else f"{'-':>11}" for key, _, digits in columns]
         lines.append(f"{corner:<6} {vdd:<5}" + " ".join(cells))
     lines.append("")
-    lines.append("kick at 40 us   " + " ".join(f"{name:>11}" for name in KICK_FIGURES))
+    lines.append("kick   vdd   " + " ".join(f"{name:>11}" for name in KICK_FIGURES))
     for corner, vdd, figures in kick_rows:
-        lines.append(f"{corner:<6} {vdd:<9}" + " ".join(f"{figures[name]:11.2f}" for name in KICK_FIGURES))
+        lines.append(f"{corner:<6} {vdd:<5}" + " ".join(f"{figures[name]:11.2f}" for name in KICK_FIGURES))
     return lines
 
 

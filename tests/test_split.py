@@ -124,6 +124,7 @@ def test_wake_figures_have_known_answers():
     assert figures["tau_iref_us"] == pytest.approx(3, rel=0.01)
     assert figures["tau_i_us"] == pytest.approx(5, rel=0.01)
     assert figures["vref_slow_err_pct"] == pytest.approx(50, rel=0.01)
+    assert figures["t_vref_cascade_us"] == pytest.approx(2.5 + 4 * np.log(50), rel=0.01)
 
 
 def test_wake_from_below_has_no_peak_time():
@@ -133,6 +134,7 @@ def test_wake_from_below_has_no_peak_time():
     assert figures["vref_peak_ratio"] == pytest.approx(1, abs=1e-3)
     assert "vref_peak_us" not in figures and "iref_peak_us" in figures
     assert figures["vref_slow_err_pct"] == pytest.approx(-50, rel=0.01)
+    assert figures["t_vref_cascade_us"] == pytest.approx(2.5 + 4 * np.log(50), rel=0.01)
 
 
 def test_a_peak_outside_its_band_needs_its_time():
