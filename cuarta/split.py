@@ -162,7 +162,7 @@ def wake_figures(time, vref, iref, icore, vn, pull, supply, start=EN_EDGE):
     excess = max(abs(figures["vref_slow_err_pct"]) / (SETTLE_BANDS["vref"] * 100), 1)
     figures["t_vref_cascade_us"] = figures["release_us"] + figures["tau_vref_us"] * np.log(excess)
 
-    # peaks after the release: IREF has a glitch of some tens of ns at EN's edge that is no overshoot
+    # peaks after the release: IREF spikes for about 10 ns at EN's edge, which is no overshoot
     for name, signal in (("vref", vref), ("iref", iref)):
         value, when = peak(time, signal, release)
         figures[f"{name}_peak_ratio"] = value / finals[name]

@@ -7,7 +7,7 @@ VSTEP step_level 0 {maxstep}
 VTOL tol_level 0 {tol}
 
 * reltol 1e-4 rather than 1e-3: the slow mode's share of the release is a few mV on vn, about the default
-* tolerance, and with it VREF's settling time wandered by 4% between steps of 10, 5, 2.5 and 1.25 ns
+* tolerance, and with it VREF's settling time wandered by up to 9% between steps of 10, 5, 2.5 and 1.25 ns
 .control
 let step = @vstep[dc]
 set step = "$&step"

@@ -1,0 +1,222 @@
+Where the wake-up spends its time
+=================================
+
+The wake-up from EN runs through three parts in series. The start-up pulls the core's lines until its copy
+of the core current I passes the release level, and then lets go. The fast loop catches up within one or
+two microseconds, and what it leaves settles along the core's slow mode, the common mode of the tap
+comparison on vn. As the plan's section "Wake-up" puts it, the wake-up is about the release time, plus the
+slow mode's time constant times ln of its release error over 1%, plus the other time constants (VREF's node
+and the fast loop, about 1 us each). This record gives each part at the nine corner and supply points, so
+that a revised core can be set beside today's.
+
+How it is measured
+------------------
+
+The ``split`` bench runs one wake-up in the 4 uA range at code 16, with EN rising at 2 us, for 62 us, with
+a maximum step of 10 ns and a relative tolerance of 1e-4. It saves VREF, IREF, I, vn, g, vp and the
+start-up's ``pull``. I is read from the trim block's feed copy, one core unit on vp, which stays a
+schematic when the core is extracted. The ``kick`` bench repeats the stab bench's kick, 100 nA out of vp at
+40 us, with VREF, g, vn and I saved. Neither bench has a row, and ``signoff run`` leaves a bench without a
+row out and notes so. Both are run, and the table printed, by
+
+    make wake-split
+
+which runs ``signoff sim signoff/cuarta.toml split --corner tt,ss,ff --at vdd=1.62,1.8,1.95``, then
+``signoff sim signoff/cuarta.toml kick --corner tt,ss,ff --at vdd=1.8``, then ``python3 -m cuarta.split
+table`` on both run folders. It fails when a figure is missing at any point.
+
+- The release is the last fall of ``pull`` through half the supply, timed from EN.
+- The release errors of I and of vn are their values at the release against their final values.
+- The peaks are the largest VREF and IREF after the release over their final values, each with its time
+  from EN where it leaves the settling band. IREF also spikes at EN's edge, to 4.5 to 15 times its final
+  value for about 10 ns, and that spike is left out.
+- The settling times run from EN to VREF within 1% and to IREF within 2%, measured as the ``wake`` bench
+  measures them.
+- The tail's time constant comes from a straight-line fit of the logarithm of the error's magnitude from
+  0.3% down to 0.03% of the final value, after the error's last change of sign. Above 0.3% the fast
+  loop's ringing still shows at tt and ff at 1.8 V. The fit must stay within 20% of one exponential, or
+  no figure is given.
+- The slow error is VREF's tail fit taken back to the release, the slow mode's share of the release error.
+  The estimate is the plan's sum built from it, the release time plus the tail's time constant times
+  ln(slow error / 1%).
+- The kick's tail is the same fit from 10% down to 1% of the largest excursion after the kick.
+
+Today's core
+------------
+
+These figures come from ``make wake-split`` on the cells of commit c8179b3 with the decks and
+post-processing of commit 95a696b. The core is the extracted netlist of its layout (parasitics c), and the
+start-up, trim and power-down blocks are schematics.
+
+.. list-table:: The wake-up's parts, 4 uA range, code 16 (times from EN)
+   :header-rows: 1
+
+   * - Corner, supply
+     - Release (us)
+     - I at release (%)
+     - vn at release (%)
+     - VREF peak (at us)
+     - IREF peak (at us)
+     - VREF 1% (us)
+     - IREF 2% (us)
+     - Tail, VREF / IREF / I (us)
+     - Slow error (%)
+     - Estimate (us)
+   * - tt, 1.62 V
+     - 3.42
+     - -24.2
+     - -8.5
+     - 1.000
+     - 1.000
+     - 18.72
+     - 15.29
+     - 4.77 / 4.76 / 4.76
+     - -25.2
+     - 18.80
+   * - tt, 1.8 V
+     - 2.28
+     - -15.5
+     - -6.0
+     - 1.090 (3.92)
+     - 1.238 (3.94)
+     - 8.08
+     - 6.93
+     - 4.76 / 4.81 / 4.81
+     - 2.4
+     - 6.50
+   * - tt, 1.95 V
+     - 1.82
+     - -11.0
+     - -0.8
+     - 1.426 (3.21)
+     - 1.811 (3.18)
+     - 17.06
+     - 13.70
+     - 4.78 / 4.78 / 4.78
+     - 23.9
+     - 16.98
+   * - ss, 1.62 V
+     - 4.71
+     - -2.3
+     - -6.6
+     - 1.015 (9.75)
+     - 1.103 (6.54)
+     - 13.63
+     - 10.15
+     - 4.97 / 4.96 / 4.97
+     - 6.5
+     - 14.03
+   * - ss, 1.8 V
+     - 3.01
+     - +16.0
+     - -2.1
+     - 1.325 (4.49)
+     - 1.685 (4.44)
+     - 19.62
+     - 15.96
+     - 4.89 / 4.90 / 4.90
+     - 29.2
+     - 19.51
+   * - ss, 1.95 V
+     - 2.27
+     - +32.8
+     - +3.5
+     - 1.654 (3.60)
+     - 2.405 (3.48)
+     - 19.35
+     - 15.75
+     - 4.88 / 4.90 / 4.90
+     - 30.8
+     - 18.99
+   * - ff, 1.62 V
+     - 2.77
+     - -43.2
+     - -5.4
+     - 1.000
+     - 1.019
+     - 17.44
+     - 14.23
+     - 4.69 / 4.69 / 4.69
+     - -23.1
+     - 17.49
+   * - ff, 1.8 V
+     - 1.98
+     - -35.7
+     - -3.3
+     - 1.095 (3.73)
+     - 1.242 (3.69)
+     - 5.26
+     - 5.84
+     - 4.99 / 4.79 / 4.82
+     - -1.1
+     - 2.41
+   * - ff, 1.95 V
+     - 1.59
+     - -32.6
+     - +0.8
+     - 1.393 (3.04)
+     - 1.703 (3.03)
+     - 14.13
+     - 10.97
+     - 4.68 / 4.69 / 4.69
+     - 14.4
+     - 14.07
+
+.. list-table:: Tail after the 100 nA kick at 1.8 V (us)
+   :header-rows: 1
+
+   * - Corner
+     - VREF
+     - g
+     - vn
+     - I
+   * - tt
+     - 4.83
+     - 4.81
+     - 4.82
+     - 4.82
+   * - ss
+     - 4.96
+     - 4.95
+     - 4.96
+     - 4.95
+   * - ff
+     - 4.72
+     - 4.72
+     - 4.72
+     - 4.72
+
+What the runs show
+------------------
+
+The last part of every wake-up is one exponential. In the saved waveforms of the same run, every line
+decays from 25 us on with the same time constant within 2%, 4.6 to 5.0 us over the nine points. Before that, VREF still carries a faster part
+of the recovery from the overshoot at 1.95 V (3.6 us at ss from 15 to 20 us, against 4.2 us for I). No
+line lags the others in the tail, and VREF's relative error stays 1.1 to 1.2 times that of I. The kick gives
+the same time constant at each corner, so the wake-up ends on the small-signal slow mode.
+
+The estimate from the slow error comes within 0.4 us of the settling time at seven of the nine points. At
+tt and ff at 1.8 V the release leaves the slow mode only 2.4% and -1.1%, and the fast loop's ringing and
+VREF's recovery from its 9% peak set the 8.1 and 5.3 us.
+
+I's error at the release does not predict the slow error. At ss and 1.62 V I is only 2% short at the
+release, but vn is 6.6% low and the slow error is 6.5%. At 1.95 V the slow error is +14 to +31% at every
+corner whether I is 33% short or 33% over, because the overshoot after the release, not the state at the
+release, sets how far the slow mode has to go. At 1.62 V, tt and ff, VREF comes from below with a slow
+error near -24%.
+
+Convergence
+-----------
+
+Halving the maximum step from 10 to 5 ns at tt and 1.8 V moved the release by 0.02%, the VREF and IREF
+settling times by 0.55% and 0.36% and the tail by 0.1%. At ss and 1.62 V the same moved the release by
+0.01% and the settling times by 0.69% and 0.25% (``signoff sim signoff/cuarta.toml split --corner tt --at
+tol=1e-3,1e-4 --at maxstep=10n,5n`` and ``signoff sim signoff/cuarta.toml split --corner ss --at vdd=1.62
+--at maxstep=10n,5n``, commit 95a696b, extracted core).
+
+The tolerance matters more than the step. At the default relative tolerance of 1e-3 the VREF settling
+time at tt and 1.8 V read 8.11, 8.50, 8.83 and 8.61 us at steps of 10, 5, 2.5 and 1.25 ns, and the slow
+error 2.5, 3.0, 3.3 and 3.1%. At 1e-4 it reads 8.08 and 8.12 us at 10 and 5 ns, and at 1e-5 and 10 ns 8.10
+us (the tt command with ``--at tol=1e-3 --at maxstep=2.5n,1.25n`` and with ``--at tol=1e-5``). The slow
+mode's share of the release is a few millivolts on vn, not many times the default tolerance on a 0.76 V
+node, so the settling time wanders with it. Both benches therefore set 1e-4.

@@ -104,7 +104,8 @@ weight, are caught by iq_active and trim_step in the same run.
 The loop's crossover lies between 134 and 267 kHz over the corners and crossings. The resistor TC that set
 the core's ratios is in `doc/restc.rst`, the start-up's levels in `doc/startup.rst`, the trim array in
 `doc/trim.rst`, the crossings of the ranges in `doc/crossings.rst`, the Verilog-A model with its fit and
-records in `doc/model.rst`, and the review table in `doc/design_review.rst`.
+records in `doc/model.rst`, where the wake-up spends its time in `doc/wake.rst`, and the review table in
+`doc/design_review.rst`.
 
 ## Getting started
 
@@ -135,6 +136,11 @@ too long for CI on it, the whole trim map and 100 EN cycles at three duty cycles
 
     make model
     make trim-map duty CORNER=tt
+
+Split the wake-up into its parts (release, release error, overshoot, tail) at the nine corner and supply
+points, and print the table of `doc/wake.rst`:
+
+    make wake-split
 
 Redraw the datasheet's curves from the last whole sign-off run:
 
