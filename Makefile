@@ -6,7 +6,7 @@ CONFIG := signoff/cuarta.toml
 CORE_CONFIG := signoff/cuarta_core.toml
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
-.PHONY: all check test signoff typical restc sim wake-split layout layout-png model fit trim-map duty plots clean
+.PHONY: all check test signoff typical restc sim spread wake-split layout layout-png model fit trim-map duty plots clean
 
 all: test
 
@@ -28,6 +28,12 @@ BENCH ?= func
 CORNER ?= tt
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the untrimmed spread of IREF and VREF over 100 mismatch samples at tt, beside the rows' 20
+spread: layout model
+	rm -rf build/spread
+	signoff sim $(CONFIG) func --corner tt --samples 100 --out build/spread > build/spread.log 2>&1; \
+		status=$$?; grep -E '^row (iref|vref)_untrimmed_sigma' build/spread.log || status=1; exit $$status
 
 # where the wake-up spends its time, at the nine corner and supply points and the three kicks (doc/wake.rst)
 SPLIT_OUT ?= build/wake_split

@@ -16,6 +16,7 @@ EN_EDGE = 2e-6
 PSRR_FREQUENCY = 1e3
 LOOP_GAIN_MIN = 10
 PSRR_WINDOW = (1.05e-3, 4.05e-3)
+KICK_TIME = 40e-6
 
 
 def records(text):
@@ -190,9 +191,13 @@ def stab(folder, text):
     if 1 + dc <= 0 or dc < LOOP_GAIN_MIN:
         return [f"stab: DC return ratio {dc:.4g}, not a negative-feedback loop with a gain of {LOOP_GAIN_MIN:g} or more"]
     dc, crossover, margin = measure.loop_margins(frequency, ratio)
-    time, (gain_node,) = waveform(folder / "stab_kick.txt", 1)
+    time, (gain_node, vref) = waveform(folder / "stab_kick.txt", 2)
+
+    # imported here because the split module builds on this one
+    from cuarta.split import kick_tau
     return [f"loop_gain = {dc:.6g}", f"crossover_khz = {crossover / 1e3:.6g}", f"phase_margin_deg = {margin:.6g}",
-            f"ring_pct = {measure.ring_pct(time, gain_node, 40e-6):.6g}"]
+            f"ring_pct = {measure.ring_pct(time, gain_node, KICK_TIME):.6g}",
+            f"slow_tau_us = {kick_tau(time, vref, KICK_TIME) * 1e6:.6g}"]
 
 
 BENCHES = {"func": func, "vtc": vtc, "psrr": psrr, "wake": wake, "idd": idd, "start": start, "stab": stab}

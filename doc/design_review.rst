@@ -4,8 +4,8 @@ Design review
 The plan of the macro was read by reviewers who had only the requirements and the plan. They worked
 concrete cases by hand and reported faults they could show. The table keeps each finding with its
 severity, what was done about it and the test or run that now covers it. A second reading of the plan
-later added R1, and the review of the revised core loop added DR12 to DR16. Where a covering row is still
-open, ``signoff/pending`` says so.
+later added R1, the review of the revised core loop added DR12 to DR16, and the review of the drawn core
+and its wake-up added W1 to W11. Where a covering row is still open, ``signoff/pending`` says so.
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +139,77 @@ open, ``signoff/pending`` says so.
        the bench prints no figure when 1 + T at DC is 0 or less or T at DC is below 10, and otherwise prints the
        DC gain, the crossover and the margin at the first unity crossing of the unwrapped phase.
      - ``stab`` at every corner; ``tests/test_measure.py`` (loop_margins)
+   * - W1
+     - The wake bench's 50 ns step did not resolve the release. At tt and 1.8 V it read 5.6 us against 8.1
+       us at 10 ns, so the datasheet's typical was the step's figure.
+     - high
+     - The step is a parameter of the wake decks, and the relative tolerance is set in them, because at
+       ngspice's default tolerance the settling time wanders by several percent whatever the step. The step
+       is the largest at which halving it moves no wake figure by more than 2% at the nine points.
+     - ``make wake-step``, recorded in ``doc/failures.rst`` (The wake bench's step); the convergence
+       section of ``doc/wake.rst``
+   * - W2
+     - The wake-up fails on mismatch. At ss and 1.8 V, 6 of 20 samples took 20 us or more.
+     - high
+     - The wake-up's mismatch rows run 20 samples at ss and every supply. The core that removes the slow mode
+       is not built yet. Five attempts, the last of which removes the slow mode in small signal, are in
+       ``doc/failures.rst`` (The slow mode, by hand and in four attempts, and the entries after it).
+     - wake_vref_mismatch, wake_iref_mismatch (open in ``signoff/pending``)
+   * - W3
+     - The release over-drives the core. At ss and 1.95 V VREF peaked at 1.65 times its final value and
+       IREF at 2.4 times.
+     - high
+     - A project row holds VREF's peak during the wake-up to 1.10 of its final value.
+     - wake_vref_peak at every corner and supply (open in ``signoff/pending`` while today's core misses it)
+   * - W4
+     - A short sleep wakes slower than a long one (11 to 16 us at tt after EN was low for 0.3 to 10 us,
+       against 7.7 us for the first wake-up).
+     - medium
+     - A short bench wakes the macro again after EN was low for 0.3, 1, 3 and 10 us, with a project row at
+       the wake limit.
+     - rewake at every corner and supply
+   * - W5
+     - ``make typical`` failed on a fresh clone, because nothing built the core's GDS or the compiled model
+       first.
+     - medium
+     - ``typical`` and ``sim`` build what they need.
+     - a fresh clone's ``make typical`` before each landing
+   * - W6
+     - A larger copy fraction does not speed the slow mode, because vn sees gm1 / (1 + gm1 R_x) through
+       tap x's resistance.
+     - medium
+     - s stays at 0.25. The slow mode was worked out again by hand with the tap resistance, and set beside
+       the simulated tail and its sensitivities to the capacitance on vn and at g.
+     - ``doc/failures.rst`` (The slow mode, by hand and in four attempts); ``stab`` prints the kick's tail
+       (slow_tau_us) beside the loop's margins; ``make wake-split``
+   * - W7
+     - The wake budget added parallel terms. The release error (35 to 54%), the slow mode, VREF's node and
+       the fast loop act in series.
+     - medium
+     - The budget is a cascade, release time plus the slow mode's time constant times ln of its release
+       error over 1%, plus the other time constants. ``doc/wake.rst`` sets this estimate beside the settling
+       time at the nine points.
+     - ``make wake-split``; wake at every corner and supply and the mismatch rows
+   * - W8
+     - A larger s breaks the spread, the trim span and PSRR.
+     - medium
+     - s stays at 0.25.
+     - iref_untrimmed_sigma on 20 samples and ``make spread`` on 100; iref_trimmed_mismatch at ff; psrr_1k
+   * - W9
+     - A lower-current readout makes VREF's node the slowest pole.
+     - low
+     - The readout keeps its current (m = 3.5).
+     - wake at ss
+   * - W10
+     - MN3 on a gate line of its own loses x's slope in VREF, or delays VREF.
+     - low
+     - MN3 stays on vn.
+     - vref_tc, wake
+   * - W11
+     - The release, not the slow mode, sets the worst wake-up. With the tap devices at a quarter of their
+       area the kick's tail fell but the wake-up did not, because the release over-drove the core harder.
+     - high
+     - The wake-up's parts are recorded at the nine points, so that a revised core and start-up can be set
+       beside today's. The candidate core of ``doc/failures.rst`` confirms it: its tail is 1 to 1.7 us, and
+       its wake-up is set by the release.
+     - wake_vref_peak; ``make wake-split`` (``doc/wake.rst``)

@@ -241,3 +241,59 @@ y's bottom R3 segment as if it had two head resistors where the kit's res_high_p
 to be the adverse one: with the start-up's decision inverter broken, released starts at 0.1 and 0.3 uA
 stayed near 0.1 V with it and reached 0.90 V with the stronger one (tt, by hand on the patched netlist).
 The hand deck's length formula now counts one head, and the sign-off bench runs both signs.
+
+The slow mode, by hand and in four attempts
+-------------------------------------------
+
+The slow end of the wake-up was worked out again by hand before the core was touched. With the gain loop
+holding MN2's current equal to the y copy, a move of vn by dv moves I by gm dv / (s + gm Ay), and vn is
+then charged only by what is left of the tap comparison, gm^2 (Ay - Ax) dv / (s + gm Ay). Here gm is MN1's,
+Ax and Ay are the slopes of x and y against I, and Ay - Ax = k R1 with the tap ratio k = R3 / (R2 + R3).
+The loop therefore slows vn's own time constant C_vn (1 + gm R_x) / gm, and the gain loop's 1 / w_g, by the
+factor F = (s + gm Ay) / (gm k R1). At tt (I 1.4 uA, gm 10 uS, R_x 171 kohm, R1 65 kohm, k 0.244)
+
+    F = (re + R1) / R1 + s R_x / (k R1) + n Vt / (I k R1) = 1.29 + 2.7 + 1.58 = 5.6
+
+so the slow mode is about 5.6 (1 / w_g + C_vn (1 + gm R_x) / gm). For C_vn = 2 pF and a 210 kHz
+crossover the hand figure is 4.2 + 3.0 = 7.2 us. The simulated tail after a 100 nA kick out of vp is 4.4 to
+4.5 us at tt, ss and ff at 1.8 V and at ss at 1.62 V (fit of VREF's error from 30% to 3% of its largest
+excursion, scratch decks of the macro on the schematic cells with a 10 ns maximum step, run outside the
+sign-off and not kept in the repository). The same decks give the sensitivities. 1 pF more on vn lengthens
+the tail to 5.8 us, 1.4 us per pF against 1.5 by hand. The MIM at g at 0.5 pF and 2 pF gives 3.9 to 4.0 and
+5.2 to 5.3 us, about a quarter of the hand figure for the gain loop's term. MN3 at a quarter of its area
+changes nothing, because its source follows its gate. The two terms of F that dominate come from the tap current flowing
+in R_x and from MN2's own gm, and neither falls with a larger s (the review's W6). Without a change of
+structure the tail stays near 4 us, and the release then has to land within a few percent of the working
+point, which the sensitivity of I to vn (about 8% of I for 10 mV at the release) rules out.
+
+Four attempts were made in the same scratch decks and dropped. None of them is in the repository.
+
+1. A comparator with a mirror load. MN1 and MN2 became a common-gate pair whose drains meet in a PMOS
+   mirror with g on MN2's side, so that g integrates the true difference gm (x - y). A small diode MN0
+   on tap x, fed by the x copy, set vn, the y copy fed tap y directly, and the copies ran at half their
+   current so that the taps kept s = 0.25. The return ratio lost its clean single pole: DC gain 185 to 277,
+   a rise in |T| between 100 and 300 kHz, crossover 42 to 104 kHz and margins from -131 to 82 degrees
+   depending on the mirror's size and the MIM. The best of them (a faster mirror, 61 to 82 degrees) still
+   had a kick tail of 6.8 to 12 us, because vn's charging current still passes through tap x via MN0, which
+   is the same coupling as before.
+2. vn driven by a buffer. As a diagnosis, vn was driven from MN0's gate by an ideal unity buffer, so that
+   its charging current no longer passed through the taps. The macro then oscillated (a relaxation cycle
+   of about 5 us), and the attempt was not pursued with a transistor buffer.
+3. A flipped-voltage follower on vn. MN1 lost its cascode, its drain (fed by the x copy) drove a PMOS
+   follower whose source is vn, and a core unit on vp biased the follower. Without a capacitor on MN1's drain
+   the core oscillated. With 0.2 or 0.5 pF there, the return ratio at the g/gate break kept its DC gain
+   near 2000 but crossed unity at 87 to 164 kHz with 33 to 65 degrees of margin and 2 to 40% ringing
+   (MIM 1 pF), and at 0.4 pF of MIM the margin went negative. The gain loop's own term 5.6 / w_g stays,
+   so the follower could not shorten the tail by more than the vn term even when stable.
+4. The release made to track the core current. The start-up's replica of MG took its current from the sink
+   line vsk (two core sink units) beside a weaker five-segment L 12 kick, and vn's pre-charge became a
+   PMOS copy on vp, so that both scale with I instead of with the supply. VREF's peak stayed at 1.00 to 1.11
+   of its final value, but the weaker kick moved the release to 5.6 to 12.5 us after EN and the wake-ups
+   at the nine corner and supply points to 10.8 to 25.5 us. With the kick alone (no sink units) the core
+   never started.
+
+A smaller MIM at g was also tried on the present core. At 0.5 pF the wake-ups at the nine points were 7.6
+to 15.3 us, but the loop kept only 37 to 39 degrees of margin and rang by 23%, past the locked ringing
+limit. At 0.7 pF (52 to 54 degrees, 6.4 to 6.8% ringing) the worst wake-up was 18.3 us at ss and 1.62 V
+against 10.8 us before, so the gain at one point was lost at another, and the MIM stays at 1 pF. The wake
+rows stay open in ``signoff/pending`` with their figures.

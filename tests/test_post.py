@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from cuarta import post
+from cuarta import measure, post
 
 
 def record_text(*lines):
@@ -176,3 +176,49 @@ def test_stab_prints_nothing_for_a_regenerative_or_weak_loop(tmp_path, gain):
     text = record_text("cuarta vref 0.91 iref 4.1e-06 idd -2.3e-05", "cuarta op_vref 0.91")
     lines = post.stab(tmp_path, text)
     assert lines and not any("=" in line for line in lines)
+
+
+def write_single_pole_loop(folder, dc_gain, pole):
+    """The stab bench's two AC runs for T = dc_gain / (1 + j f / pole), through equal probe conductances."""
+    frequency = np.logspace(0, 7, 71)
+    runs = {"stab_tian_v.txt": [], "stab_tian_i.txt": []}
+    for value in frequency:
+        gain = dc_gain * 2e-6 / (1 + 1j * value / pole)
+        matrix = np.array([[1, -1, 0], [1e-6, gain, 1], [0, 1e-6, -1]], complex)
+        vx1, _, i1 = np.linalg.solve(matrix, [1, 0, 0])
+        vx2, _, i2 = np.linalg.solve(matrix, [0, 0, 1])
+        runs["stab_tian_v.txt"].append([value, vx1.real, vx1.imag, value, i1.real, i1.imag])
+        runs["stab_tian_i.txt"].append([value, vx2.real, vx2.imag, value, i2.real, i2.imag])
+    for name, rows in runs.items():
+        np.savetxt(folder / name, np.array(rows))
+
+
+def kick_records(tau):
+    time = np.linspace(0, 80e-6, 8001)
+    after = np.clip(time - 40e-6, 0, None)
+    gain_node = 1.0 + 4e-3 * (1 - np.exp(-after / 1e-6))
+    vref = 0.909 + 3e-3 * (np.exp(-after / tau) - np.exp(-after / 0.2e-6))
+    return time, gain_node, vref
+
+
+@pytest.mark.parametrize("tau", [1.2e-6, 4.8e-6])
+def test_stab_prints_margins_ringing_and_the_kick_tail(tmp_path, tau):
+    write_single_pole_loop(tmp_path, 1000, 100)
+    time, gain_node, vref = kick_records(tau)
+    write_wave(tmp_path / "stab_kick.txt", time, gain_node, vref)
+    text = record_text("cuarta vref 0.91 iref 4.1e-06 idd -2.3e-05", "cuarta op_vref 0.91")
+    figures = measure.read_values("\n".join(post.stab(tmp_path, text)))
+    assert figures["loop_gain"] == [pytest.approx(1000, rel=1e-3)]
+    assert figures["crossover_khz"] == [pytest.approx(100, rel=0.02)]
+    assert figures["phase_margin_deg"] == [pytest.approx(90.06, abs=0.2)]
+    assert figures["ring_pct"] == [pytest.approx(0, abs=1e-6)]
+    assert figures["slow_tau_us"] == [pytest.approx(tau * 1e6, rel=0.02)]
+
+
+def test_stab_refuses_a_kick_record_without_vref(tmp_path):
+    write_single_pole_loop(tmp_path, 1000, 100)
+    time, gain_node, _ = kick_records(4.8e-6)
+    write_wave(tmp_path / "stab_kick.txt", time, gain_node)
+    text = record_text("cuarta vref 0.91 iref 4.1e-06 idd -2.3e-05", "cuarta op_vref 0.91")
+    with pytest.raises(ValueError):
+        post.stab(tmp_path, text)
