@@ -6,7 +6,7 @@ CONFIG := signoff/cuarta.toml
 CORE_CONFIG := signoff/cuarta_core.toml
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
-.PHONY: all check test signoff typical restc sim layout layout-png model fit trim-map duty plots clean
+.PHONY: all check test signoff typical restc sim wake-step layout layout-png model fit trim-map duty plots clean
 
 all: test
 
@@ -20,14 +20,24 @@ signoff: layout model
 	status=0; signoff run $(CORE_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 # the macro at typical: wake from EN, VREF and IREF in both ranges
-typical:
+typical: layout model
 	signoff sim $(CONFIG) func --corner tt
 
 # one bench at one corner while designing, e.g. make sim BENCH=wake CORNER=ss
 BENCH ?= func
 CORNER ?= tt
-sim:
+sim: layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the wake benches at their maximum step and at half of it, each corner and supply, to agree within 2%
+WAKE_BENCHES := wake rewake
+WAKE_STEP_OUT ?= build/wake_step
+wake-step: layout model
+	steps=$$($(PYTHON) -m cuarta.stepcheck steps $(WAKE_BENCHES:%=benches/%.sp)) || exit 1; \
+	status=0; signoff sim $(CONFIG) $(WAKE_BENCHES) --corner tt,ss,ff --at vdd=1.62,1.8,1.95 \
+		--at wake_step=$$steps --samples 0 --out $(WAKE_STEP_OUT) || status=1; \
+	$(PYTHON) -m cuarta.stepcheck compare $(WAKE_STEP_OUT)/spec $${steps%,*} $${steps#*,} $(WAKE_BENCHES) || status=1; \
+	exit $$status
 
 # resistor TC of the candidate segment shapes, from the kit's typical models
 restc: build/restc/run.log

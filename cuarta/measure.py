@@ -93,8 +93,8 @@ def box_tc_ppm(temperatures, values):
     return float((values.max() - values.min()) / (abs(values.mean()) * span) * 1e6)
 
 
-def settle_time(time, signal, start, band):
-    """Time from start to the last exit from final * (1 +- band), interpolated between samples."""
+def _settled(time, signal, start, band):
+    """The record from start on and its final value, once the tail has settled to within a tenth of band."""
     time, signal = checked_record(time, signal)
     start = _scalar(start, "start")
     band = _scalar(band, "band")
@@ -111,7 +111,6 @@ def settle_time(time, signal, start, band):
     if final == 0:
         raise ValueError("final value is zero, so a relative band has no width")
     width = band * abs(final)
-    error = np.abs(signal - final)
 
     # not settled: the tail must stay in the band and drift by less than a tenth of it, so that the
     # final value it gives is the settled one
@@ -120,7 +119,14 @@ def settle_time(time, signal, start, band):
         raise ValueError(f"signal has not settled within {band:.3%} in the last {SETTLED_FRACTION:.0%} of the record")
     if tail.max() - tail.min() > 0.1 * width:
         raise ValueError(f"signal still drifts by more than a tenth of the {band:.3%} band in the last {SETTLED_FRACTION:.0%} of the record")
+    return time, signal, final
 
+
+def settle_time(time, signal, start, band):
+    """Time from start to the last exit from final * (1 +- band), interpolated between samples."""
+    time, signal, final = _settled(time, signal, start, band)
+    width = band * abs(final)
+    error = np.abs(signal - final)
     outside = np.nonzero(error > width)[0]
     if outside.size == 0:
         return 0.0
@@ -130,6 +136,27 @@ def settle_time(time, signal, start, band):
     fraction = (error[last] - width) / (error[last] - error[last + 1])
     crossing = time[last] + fraction * (time[last + 1] - time[last])
     return float(crossing - start)
+
+
+def peak_ratio(time, signal, start, band):
+    """Highest value from start on over the final value, which must be positive and settled within band."""
+    _, signal, final = _settled(time, signal, start, band)
+    if final < 0:
+        raise ValueError(f"final value {final:g} is negative, so a peak over it has no meaning")
+    return float(signal.max() / final)
+
+
+def crossings(time, signal, level):
+    """Times at which signal rises through level and falls through it, interpolated between samples."""
+    time, signal = checked_record(time, signal)
+    level = _scalar(level, "level")
+    above = signal > level
+    rising, falling = [], []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+        moment = float(time[index] + fraction * (time[index + 1] - time[index]))
+        (rising if above[index + 1] else falling).append(moment)
+    return rising, falling
 
 
 def ring_pct(time, signal, kick):

@@ -19,9 +19,11 @@ NOMINAL_SUPPLY = 1.8
 BITS = 5
 RANGE_SUFFIX = {"1u": "low", "4u": "high"}
 
-# wake and idd benches' records
+# wake and idd benches' records; the wake runs take the wake bench's step and tolerance, which its
+# figures need to hold within 2% when the step is halved
 EN_EDGE = 2e-6
-WAKE_STOP, WAKE_STEP, WAKE_TAIL = 42e-6, 50e-9, 2e-6
+WAKE_STOP, WAKE_STEP, WAKE_TAIL = 42e-6, 100e-9, 2e-6
+WAKE_RELTOL = 1e-5
 IDD_STOP, IDD_STEP, IDD_OFF = 150e-6, 100e-9, 50e-6
 IDD_ON_WINDOW, IDD_OFF_WINDOW = (45e-6, 50e-6), (140e-6, 150e-6)
 VREF_BAND, IREF_BAND = 0.01, 0.02
@@ -236,11 +238,13 @@ def read_record(path, vectors):
     return data[:, 0], [data[:, 2 * index + 1] for index in range(vectors)]
 
 
-def transient(session, folder, name, supply, temperature, range_name, en_off, stop, step):
+def transient(session, folder, name, supply, temperature, range_name, en_off, stop, step, reltol=None):
     """One run of the fixture's own EN pulse at code 16, written to name.txt."""
+    # reset restores the deck's options, so a tolerance holds for this run alone
+    tolerance = [f"option reltol={reltol:g}"] if reltol else []
     text = session.run(f"alterparam vdd={supply}", f"alterparam rng={trim.RANGES[range_name][0]}",
                        f"alterparam code={trim.UNTRIMMED_CODE}", f"alterparam en_off={en_off:g}", "reset",
-                       f"option temp={temperature}", "save i(viref) v(vref) i(vidd)",
+                       f"option temp={temperature}", *tolerance, "save i(viref) v(vref) i(vidd)",
                        f"tran {step:g} {stop:g} 0 {step:g}")
     trim.check_temperature(text, temperature)
     path = Path(folder) / f"{name}.txt"
@@ -254,7 +258,7 @@ def wake_runs(session, folder, prefix, supply, temperature):
     for name in trim.RANGES:
         for wake_supply in trim.SUPPLIES:
             time, (iref, vref, idd) = transient(session, folder, f"{prefix}_wake_{name}_{wake_supply:g}", wake_supply,
-                                                temperature, name, 1.0, WAKE_STOP, WAKE_STEP)
+                                                temperature, name, 1.0, WAKE_STOP, WAKE_STEP, WAKE_RELTOL)
             t_vref[name, wake_supply] = settle_time(time, vref, EN_EDGE, VREF_BAND)
             t_iref[name, wake_supply] = settle_time(time, iref, EN_EDGE, IREF_BAND)
             if abs(wake_supply - supply) < 1e-9:

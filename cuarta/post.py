@@ -13,6 +13,10 @@ VREF_WINDOW = (0.8, 1.2)
 IQ_WINDOW = (4e-6, 40e-6)
 NOMINAL = {0: 1e-6, 1: 4e-6}
 EN_EDGE = 2e-6
+VREF_BAND, IREF_BAND = 0.01, 0.02
+REWAKE_OFF = (0.3e-6, 1e-6, 3e-6, 10e-6)
+REWAKE_TOLERANCE = 20e-9
+REWAKE_GUARD = 100e-9
 PSRR_FREQUENCY = 1e3
 LOOP_GAIN_MIN = 10
 PSRR_WINDOW = (1.05e-3, 4.05e-3)
@@ -151,9 +155,52 @@ def wake(folder, text):
     lines = []
     for row in rows:
         time, (vref, iref) = waveform(folder / f"wake_{row['range']}", 2)
-        lines.append(f"t_vref_us = {measure.settle_time(time, vref, EN_EDGE, 0.01) * 1e6:.6g}")
-        lines.append(f"t_iref_us = {measure.settle_time(time, iref, EN_EDGE, 0.02) * 1e6:.6g}")
+        lines.append(f"t_vref_us = {measure.settle_time(time, vref, EN_EDGE, VREF_BAND) * 1e6:.6g}")
+        lines.append(f"t_iref_us = {measure.settle_time(time, iref, EN_EDGE, IREF_BAND) * 1e6:.6g}")
+        lines.append(f"vref_peak_ratio = {measure.peak_ratio(time, vref, EN_EDGE, VREF_BAND):.6g}")
     return lines
+
+
+def en_phases(time, en):
+    """EN's rising and falling edges at half its high level, checked against the rewake deck's low phases."""
+    rising, falling = measure.crossings(time, en, 0.5 * np.max(en))
+    if len(rising) != len(REWAKE_OFF) + 1 or len(falling) != len(REWAKE_OFF):
+        raise ValueError(f"EN rises {len(rising)} times and falls {len(falling)} times, "
+                         f"not {len(REWAKE_OFF) + 1} and {len(REWAKE_OFF)}")
+    if not all(rise < fall for rise, fall in zip(rising, falling)):
+        raise ValueError("EN falls before it rises")
+    for fall, rise, off in zip(falling, rising[1:], REWAKE_OFF):
+        if abs(rise - fall - off) > REWAKE_TOLERANCE:
+            raise ValueError(f"EN is low for {(rise - fall) * 1e6:.4g} us where {off * 1e6:g} us was expected")
+    return rising, falling
+
+
+def rewake_times(time, vref, iref, start, stop):
+    """VREF's and IREF's settling times from an EN rise at start, over the record up to stop."""
+    kept = time <= stop
+    return (measure.settle_time(time[kept], vref[kept], start, VREF_BAND),
+            measure.settle_time(time[kept], iref[kept], start, IREF_BAND))
+
+
+def rewake(folder, text):
+    rows = records(text)
+    if len(rows) != 2 or not all(map(working, rows)):
+        return ["rewake: not in working state"]
+    lines, figures = [], []
+    for row in rows:
+        # EN as ngspice stepped it, so that its edges are not smeared by the grid of the other two
+        en_time, (en,) = waveform(folder / f"rewake_en_{row['range']}", 1)
+        rising, falling = en_phases(en_time, en)
+        time, (vref, iref) = waveform(folder / f"rewake_{row['range']}", 2)
+        stops = [fall - REWAKE_GUARD for fall in falling] + [time[-1]]
+        labels = ["wake"] + [f"off {off * 1e6:g} us" for off in REWAKE_OFF]
+        for index, (label, start, stop) in enumerate(zip(labels, rising, stops)):
+            t_vref, t_iref = rewake_times(time, vref, iref, start, stop)
+            lines.append(f"point: range {row['range']} {label} t_vref_us {t_vref * 1e6:.4g} t_iref_us {t_iref * 1e6:.4g}")
+            # the first wake-up is the wake bench's figure; here it only has to settle
+            if index:
+                figures += [f"t_rewake_us = {t_vref * 1e6:.6g}", f"t_rewake_us = {t_iref * 1e6:.6g}"]
+    return lines + figures
 
 
 def idd(folder, text):
@@ -195,7 +242,8 @@ def stab(folder, text):
             f"ring_pct = {measure.ring_pct(time, gain_node, 40e-6):.6g}"]
 
 
-BENCHES = {"func": func, "vtc": vtc, "psrr": psrr, "wake": wake, "idd": idd, "start": start, "stab": stab}
+BENCHES = {"func": func, "vtc": vtc, "psrr": psrr, "wake": wake, "rewake": rewake, "idd": idd, "start": start,
+           "stab": stab}
 
 
 def main(argv):

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from cuarta.measure import box_tc_ppm, error_pct, loop_margins, pick_code, read_values, ring_pct, settle_time, step_max_pct
+from cuarta.measure import (box_tc_ppm, crossings, error_pct, loop_margins, peak_ratio, pick_code, read_values, ring_pct, settle_time,
+                            step_max_pct)
 
 
 def first_order(tau, start, end, initial, final, points=20001):
@@ -176,6 +177,114 @@ def test_settle_garbled_records_raise():
         settle_time(time[:5], signal[:5], 0.0, 0.01)
     with pytest.raises(ValueError, match="zero"):
         settle_time(time, np.zeros_like(time), 0.0, 0.01)
+
+
+# peak_ratio
+
+def test_peak_of_a_second_order_rise_from_zero():
+    time, signal = second_order(0.5, 1.0, 60.0, 0.0, 1.2)
+    assert peak_ratio(time, signal, 1.0, 0.01) == pytest.approx(1.16303, abs=1e-4)
+
+
+def test_peak_is_over_the_final_value_not_the_step():
+    # the same overshoot in % of a step of half the final value gives half the excess over the final value
+    time, signal = second_order(0.5, 1.0, 60.0, 0.6, 1.2)
+    assert peak_ratio(time, signal, 1.0, 0.01) == pytest.approx(1 + 0.16303 / 2, abs=1e-4)
+
+
+def test_peak_of_a_monotonic_rise_is_one():
+    time, signal = first_order(1e-6, 2e-6, 60e-6, 0.0, 1.05)
+    assert peak_ratio(time, signal, 2e-6, 0.01) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_peak_ignores_a_dip():
+    time = np.linspace(0, 20, 2001)
+    signal = np.where((time > 2) & (time < 3), 0.8, 1.0)
+    assert peak_ratio(time, signal, 1.0, 0.01) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("first, second", [(1.3, 1.1), (1.1, 1.3)])
+def test_peak_takes_the_higher_of_two(first, second):
+    time = np.linspace(0, 20, 2001)
+    signal = np.ones_like(time)
+    signal[(time > 2) & (time < 3)] = first
+    signal[(time > 5) & (time < 6)] = second
+    assert peak_ratio(time, signal, 1.0, 0.01) == pytest.approx(1.3)
+
+
+def test_peak_before_start_does_not_count():
+    time = np.linspace(0, 20, 2001)
+    signal = np.where(time < 1, 1.5, 1.0)
+    assert peak_ratio(time, signal, 2.0, 0.01) == pytest.approx(1.0)
+
+
+def test_peak_refuses_a_negative_or_zero_final():
+    time, signal = second_order(0.5, 1.0, 60.0, 0.0, -1.0)
+    with pytest.raises(ValueError, match="negative"):
+        peak_ratio(time, signal, 1.0, 0.01)
+    with pytest.raises(ValueError, match="zero"):
+        peak_ratio(time, np.zeros_like(time), 1.0, 0.01)
+
+
+def test_peak_refuses_an_unsettled_record():
+    time, signal = second_order(0.02, 1.0, 30.0, 0.0, 1.0)
+    with pytest.raises(ValueError, match="settled|drifts"):
+        peak_ratio(time, signal, 1.0, 0.01)
+
+
+def test_peak_garbled_records_raise():
+    time, signal = second_order(0.5, 1.0, 60.0, 0.0, 1.0)
+    with pytest.raises(ValueError, match="increasing"):
+        peak_ratio(time[::-1], signal, 1.0, 0.01)
+    with pytest.raises(ValueError, match="samples"):
+        peak_ratio(time[1:], signal, 1.0, 0.01)
+    broken = signal.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError, match="nan"):
+        peak_ratio(time, broken, 1.0, 0.01)
+    with pytest.raises(ValueError):
+        peak_ratio(time, signal, 70.0, 0.01)
+    with pytest.raises(ValueError):
+        peak_ratio([], [], 0.0, 0.01)
+
+
+# crossings
+
+def test_crossings_of_a_pulse_train():
+    time = np.linspace(0, 10, 1001)
+    signal = np.where(((time > 2) & (time < 5)) | (time > 7.5), 1.8, 0.0)
+    rising, falling = crossings(time, signal, 0.9)
+    assert rising == pytest.approx([2.005, 7.505], abs=1e-9)
+    assert falling == pytest.approx([4.995], abs=1e-9)
+
+
+def test_crossings_interpolate_a_ramp():
+    time = np.linspace(0, 4, 401)
+    signal = np.interp(time, [0, 1, 1.2, 3, 3.4], [0, 0, 2, 2, 0])
+    rising, falling = crossings(time, signal, 0.5)
+    assert rising == pytest.approx([1.05], abs=1e-9)
+    assert falling == pytest.approx([3.3], abs=1e-9)
+
+
+def test_crossings_of_an_inverted_pulse_swap():
+    time = np.linspace(0, 10, 1001)
+    signal = np.where((time > 2) & (time < 5), 0.0, 1.8)
+    rising, falling = crossings(time, signal, 0.9)
+    assert falling == pytest.approx([2.005], abs=1e-9)
+    assert rising == pytest.approx([4.995], abs=1e-9)
+
+
+def test_crossings_garbled_raise():
+    time = np.linspace(0, 10, 1001)
+    signal = np.where(time > 2, 1.8, 0.0)
+    with pytest.raises(ValueError, match="increasing"):
+        crossings(time[::-1], signal, 0.9)
+    broken = signal.copy()
+    broken[10] = np.nan
+    with pytest.raises(ValueError, match="nan"):
+        crossings(time, broken, 0.9)
+    with pytest.raises(ValueError):
+        crossings(time, signal, float("nan"))
 
 
 # ring_pct

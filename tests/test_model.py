@@ -1,10 +1,12 @@
 import math
+import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from cuarta import model, trim
+from cuarta import model, stepcheck, trim
 from cuarta.model import (Wake, code_factor, compare, fit_code_weights, fit_parameters, fit_polynomial, main,
                           model_card, polynomial, time_constant, wake_lines, window_mean)
 from cuarta.trim import Point
@@ -368,3 +370,10 @@ def test_compiled_model_follows_its_equations(compiled, range_high, temperature,
     asleep = time > 58e-6
     assert np.all(np.abs(vref[asleep]) < 0.01 * expected_vref)
     assert np.mean(supply_current[asleep] - iref[asleep]) == pytest.approx(CARD["i_down"], rel=0.2, abs=0.5e-9)
+
+
+def test_wake_runs_take_the_wake_bench_step_and_tolerance():
+    deck = Path(__file__).resolve().parents[1] / "benches/wake.sp"
+    assert stepcheck.seconds(stepcheck.deck_step(deck)) == pytest.approx(model.WAKE_STEP, rel=1e-9)
+    options = re.findall(r"(?im)^\.options?\b.*\breltol\s*=\s*(\S+)", deck.read_text())
+    assert [float(value) for value in options] == [model.WAKE_RELTOL]

@@ -137,10 +137,114 @@ def test_wake_times_of_first_order_edges(tmp_path):
     assert iref_times == pytest.approx([1.0 * math.log(50)] * 2, rel=0.01)
 
 
+def test_wake_peak_of_each_range(tmp_path):
+    # VREF overshoots by 16.3% of its final value in the 1 uA range (damping 0.5) and rises cleanly in the 4 uA range
+    time = np.linspace(0, 42e-6, 8401)
+    after = np.clip(time - 2e-6, 0, None) / 1e-6
+    ringing = 1 - np.exp(-0.5 * after) / math.sqrt(0.75) * np.sin(math.sqrt(0.75) * after + math.acos(0.5))
+    iref = 1 - np.exp(-after)
+    write_wave(tmp_path / "wake_0", time, 0.9 * ringing, 1e-6 * iref)
+    write_wave(tmp_path / "wake_1", time, 0.9 * (1 - np.exp(-after / 2)), 4e-6 * iref)
+    text = record_text("cuarta range 0 vref 0.9 iref 1e-6 idd -1.4e-05", "cuarta range 1 vref 0.9 iref 4e-6 idd -1.7e-05")
+    peaks = [float(line.split("=")[1]) for line in post.wake(tmp_path, text) if line.startswith("vref_peak_ratio")]
+    assert peaks == pytest.approx([1.163, 1.0], abs=1e-3)
+
+
 def test_wake_refuses_a_missing_waveform(tmp_path):
     text = record_text("cuarta range 0 vref 1.05 iref 1e-6 idd -1.4e-05", "cuarta range 1 vref 1.05 iref 4e-6 idd -1.7e-05")
     with pytest.raises(ValueError):
         post.wake(tmp_path, text)
+
+
+# rewake: EN rises at 2 us, then falls every 40 us of high time for each low phase
+
+TAU_VREF, TAU_IREF = 2e-6, 1e-6
+FALL_VREF, FALL_IREF = 50e-6, 0.5e-6
+
+
+def rewake_record(off_times=post.REWAKE_OFF, high=40e-6, vref_final=0.9, iref_final=1e-6, step=10e-9):
+    """EN, and VREF and IREF that approach their finals with one time constant while EN is high and decay to zero
+    with another while it is low, as (time, en, vref, iref)."""
+    edges, moment = [2e-6], 2e-6
+    for off in off_times:
+        moment += high
+        edges += [moment, moment + off]
+        moment += off
+    stop = moment + high
+    time = np.arange(0, stop + step / 2, step)
+    en = np.zeros_like(time)
+    vref, iref = np.zeros_like(time), np.zeros_like(time)
+    state = (0.0, 0.0)
+    bounds = [0.0] + edges + [stop + step]
+    for index, (begin, end) in enumerate(zip(bounds, bounds[1:])):
+        span = (time >= begin) & (time < end)
+        elapsed = time[span] - begin
+        high_phase = index % 2 == 1
+        targets = (vref_final, iref_final) if high_phase else (0.0, 0.0)
+        taus = (TAU_VREF, TAU_IREF) if high_phase else (FALL_VREF, FALL_IREF)
+        vref[span] = targets[0] + (state[0] - targets[0]) * np.exp(-elapsed / taus[0])
+        iref[span] = targets[1] + (state[1] - targets[1]) * np.exp(-elapsed / taus[1])
+        en[span] = 1.8 if high_phase else 0.0
+        length = end - begin
+        state = (targets[0] + (state[0] - targets[0]) * np.exp(-length / taus[0]),
+                 targets[1] + (state[1] - targets[1]) * np.exp(-length / taus[1]))
+    return time, en, vref, iref
+
+
+def expected_rewake(off, band, tau, fall):
+    """Settling time back into the band after a low phase of off from a settled final value of 1."""
+    left = np.exp(-off / fall)
+    return max(0.0, tau * math.log((1 - left) / band))
+
+
+def rewake_text(vref=0.9):
+    return record_text(f"cuarta range 0 vref {vref} iref 1e-6 idd -1.4e-05",
+                       f"cuarta range 1 vref {vref} iref 4e-6 idd -1.7e-05")
+
+
+def write_rewake(folder, **options):
+    for index, iref_final in enumerate((1e-6, 4e-6)):
+        time, en, vref, iref = rewake_record(iref_final=iref_final, **options)
+        write_wave(folder / f"rewake_en_{index}", time, en)
+        write_wave(folder / f"rewake_{index}", time, vref, iref)
+
+
+def test_rewake_times_of_first_order_records(tmp_path):
+    write_rewake(tmp_path)
+    lines = post.rewake(tmp_path, rewake_text())
+    times = [float(line.split("=")[1]) for line in lines if line.startswith("t_rewake_us")]
+    expected = []
+    for off in post.REWAKE_OFF:
+        expected += [expected_rewake(off, 0.01, TAU_VREF, FALL_VREF) * 1e6, expected_rewake(off, 0.02, TAU_IREF, FALL_IREF) * 1e6]
+    assert times == pytest.approx(expected * 2, rel=0.01, abs=0.02)
+    # the shortest low phase leaves VREF inside its band, the longest one takes it most of the way down
+    assert times[0] == 0.0 and times[6] > 5
+    assert sum(line.startswith("point: range 1 off") for line in lines) == len(post.REWAKE_OFF)
+
+
+def test_rewake_refuses_another_schedule(tmp_path):
+    write_rewake(tmp_path, off_times=(0.6e-6, 1e-6, 3e-6, 10e-6))
+    with pytest.raises(ValueError, match="low for"):
+        post.rewake(tmp_path, rewake_text())
+    write_rewake(tmp_path, off_times=(0.3e-6, 1e-6, 3e-6))
+    with pytest.raises(ValueError, match="rises"):
+        post.rewake(tmp_path, rewake_text())
+
+
+def test_rewake_refuses_a_high_phase_too_short_to_settle(tmp_path):
+    write_rewake(tmp_path, high=8e-6)
+    with pytest.raises(ValueError, match="settled|drifts"):
+        post.rewake(tmp_path, rewake_text())
+
+
+def test_rewake_refuses_a_missing_waveform(tmp_path):
+    with pytest.raises(ValueError, match="waveform"):
+        post.rewake(tmp_path, rewake_text())
+
+
+def test_rewake_prints_nothing_for_a_dead_core(tmp_path):
+    write_rewake(tmp_path)
+    assert not any("=" in line for line in post.rewake(tmp_path, rewake_text(vref=0.02)))
 
 
 def test_idd_subtracts_iref_and_keeps_magnitudes(tmp_path):
