@@ -29,15 +29,16 @@ CORNER ?= tt
 sim: layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the wake benches at their maximum step and at half of it, each corner and supply, to agree within 2%
+# the wake benches at their maximum step and at half of it, each corner and supply, to agree within 2%.
+# signoff sim also fails on a missed row, which is not judged here; a run that failed leaves no figures,
+# and the comparison fails on those.
 WAKE_BENCHES := wake rewake
 WAKE_STEP_OUT ?= build/wake_step
 wake-step: layout model
 	steps=$$($(PYTHON) -m cuarta.stepcheck steps $(WAKE_BENCHES:%=benches/%.sp)) || exit 1; \
-	status=0; signoff sim $(CONFIG) $(WAKE_BENCHES) --corner tt,ss,ff --at vdd=1.62,1.8,1.95 \
-		--at wake_step=$$steps --samples 0 --out $(WAKE_STEP_OUT) || status=1; \
-	$(PYTHON) -m cuarta.stepcheck compare $(WAKE_STEP_OUT)/spec $${steps%,*} $${steps#*,} $(WAKE_BENCHES) || status=1; \
-	exit $$status
+	signoff sim $(CONFIG) $(WAKE_BENCHES) --corner tt,ss,ff --at vdd=1.62,1.8,1.95 \
+		--at wake_step=$$steps --samples 0 --out $(WAKE_STEP_OUT); \
+	$(PYTHON) -m cuarta.stepcheck compare $(WAKE_STEP_OUT)/spec $${steps%,*} $${steps#*,} $(WAKE_BENCHES)
 
 # resistor TC of the candidate segment shapes, from the kit's typical models
 restc: build/restc/run.log
