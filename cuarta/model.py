@@ -19,8 +19,8 @@ NOMINAL_SUPPLY = 1.8
 BITS = 5
 RANGE_SUFFIX = {"1u": "low", "4u": "high"}
 
-# wake and idd benches' records; the wake runs take the wake bench's step and tolerance, which its
-# figures need to hold within 2% when the step is halved
+# wake and idd benches' records; the wake runs use the wake bench's step and tolerance (Design failures,
+# The wake bench's step)
 EN_EDGE = 2e-6
 WAKE_STOP, WAKE_STEP, WAKE_TAIL = 42e-6, 100e-9, 2e-6
 WAKE_RELTOL = 1e-5

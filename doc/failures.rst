@@ -241,3 +241,125 @@ y's bottom R3 segment as if it had two head resistors where the kit's res_high_p
 to be the adverse one: with the start-up's decision inverter broken, released starts at 0.1 and 0.3 uA
 stayed near 0.1 V with it and reached 0.90 V with the stronger one (tt, by hand on the patched netlist).
 The hand deck's length formula now counts one head, and the sign-off bench runs both signs.
+
+The wake bench's step
+---------------------
+
+The wake bench ran with a maximum step of 50 ns and ngspice's default tolerances. At tt and 1.8 V it read
+5.6 us for the VREF wake-up, and the same deck with its step made a parameter read 7.7, 8.1, 8.4 and 8.8 us
+at 20, 10, 5 and 2.5 ns (the wake deck of commit c8179b3 with the step as ``wake_step``, ``signoff sim
+signoff/cuarta.toml wake --corner tt,ss,ff --at vdd=1.62,1.8,1.95 --at wake_step=40n,20n,10n,5n,2.5n
+--samples 0``, extracted core). A run at 1.25 ns read 8.6 us, so the step alone did not converge.
+
+Cause. ngspice's default relative tolerance of 1e-3 lets VREF's tail sit about 1 mV off. At tt and 1.8 V the
+tail crosses the edge of the 1% band with a slope of about 2.5 mV/us, so 1 mV moves the crossing by about
+0.4 us, 5% of the figure. With reltol 1e-5 the same point read 8.12, 8.09, 8.08, 8.10, 8.10, 8.11 and
+8.13 us at 200, 100, 50, 20, 10, 5 and 2.5 ns.
+
+Each setting below ran at the nine corner and supply points, by hand, from the run folders of the run above
+with the step and an ``.options`` line changed. The change is the largest one of any figure (t_vref_us and
+t_iref_us in both ranges, and VREF's peak) when the step is halved. The CPU time is that of one run of the
+deck with both ranges, averaged over the nine points. With the default tolerance it is the wall time of
+runs two at a time on two cores.
+
+=======  ======  ======  =================  ===========
+reltol   Step    Change  Where              CPU per run
+=======  ======  ======  =================  ===========
+1e-3     40 ns   17.0%   ss, 1.62 V, VREF   14 s
+1e-3     20 ns   17.5%   tt, 1.8 V, IREF    24 s
+1e-3     10 ns   4.5%    tt, 1.8 V, VREF    42 s
+1e-3     5 ns    4.5%    tt, 1.8 V, VREF    76 s
+1e-4     100 ns  6.3%    ss, 1.62 V, VREF   11 s
+1e-4     50 ns   3.1%    ss, 1.62 V, VREF   15 s
+1e-4     25 ns   1.6%    ss, 1.62 V, VREF   20 s
+1e-5     200 ns  1.8%    tt, 1.8 V, IREF    14 s
+1e-5     100 ns  1.1%    tt, 1.8 V, IREF    16 s
+1e-5     50 ns   0.75%   ss, 1.62 V, VREF   20 s
+1e-6     100 ns  0.9%    tt, 1.8 V, IREF    26 s
+=======  ======  ======  =================  ===========
+
+A tighter truncation error was tried only at tt and 1.8 V, with a 40 ns step and the default reltol.
+trtol 1, 0.3 and 0.1 gave 8.02, 8.16 and 8.26 us, and chgtol 1e-16 and 1e-18 gave 7.63 and 7.83 us,
+against 7.12 us with the defaults. None was run further, since the tolerance removed the error at every
+point for less CPU.
+
+The wake deck and the new re-wake deck now use reltol 1e-5 and a maximum step of 100 ns, their parameter
+``wake_step``. A step of 200 ns also stays within 2%, but only by 0.2%, so a core whose release differs can
+cross it, and it saves a tenth of the CPU time, since at this tolerance the truncation error sets most
+steps. One run of the wake deck takes about 16 s of CPU, against about 12 s at 50 ns with the default
+tolerance, and one run of the re-wake deck about 95 s.
+
+``make wake-step`` runs both decks at the nine points at their step and at half of it, and fails when a
+figure is missing or moves by 2% or more. Its run at commit 329b896 (extracted core, ``make wake-step``)
+gave the wake figures below, 1 uA range / 4 uA range, with a largest change of 1.13% (t_iref_us at tt and
+1.8 V).
+
+==========  =============  =============  =============  =============  =============  =============
+Point       t_vref_us      t_vref_us      t_iref_us      t_iref_us      Peak ratio     Peak ratio
+            100 ns         50 ns          100 ns         50 ns          100 ns         50 ns
+==========  =============  =============  =============  =============  =============  =============
+tt, 1.62 V  18.67 / 18.67  18.66 / 18.66  15.28 / 15.27  15.27 / 15.26  1.000 / 1.000  1.000 / 1.000
+tt, 1.8 V   8.09 / 8.09    8.08 / 8.08    7.02 / 7.03    6.94 / 6.96    1.091 / 1.091  1.091 / 1.091
+tt, 1.95 V  16.98 / 16.97  16.98 / 16.98  13.65 / 13.63  13.66 / 13.64  1.425 / 1.425  1.425 / 1.425
+ss, 1.62 V  13.35 / 13.35  13.39 / 13.39  10.12 / 10.12  10.11 / 10.10  1.015 / 1.015  1.015 / 1.015
+ss, 1.8 V   19.50 / 19.50  19.51 / 19.51  15.89 / 15.87  15.90 / 15.88  1.326 / 1.326  1.326 / 1.326
+ss, 1.95 V  19.22 / 19.21  19.24 / 19.23  15.67 / 15.64  15.69 / 15.66  1.653 / 1.654  1.653 / 1.654
+ff, 1.62 V  17.39 / 17.39  17.39 / 17.39  14.23 / 14.21  14.22 / 14.21  1.000 / 1.000  1.000 / 1.000
+ff, 1.8 V   5.28 / 5.28    5.27 / 5.28    5.87 / 5.87    5.85 / 5.85    1.095 / 1.095  1.095 / 1.095
+ff, 1.95 V  14.04 / 14.04  14.06 / 14.05  10.91 / 10.89  10.93 / 10.90  1.392 / 1.392  1.393 / 1.393
+==========  =============  =============  =============  =============  =============  =============
+
+The re-wake figures of the same run follow, VREF / IREF in us after EN was low for each time, 1 uA range.
+The 4 uA range reads within 0.04 us of it. The change is the largest one on halving the step at each point,
+over both ranges. Each high phase lasts 40 us. The last tenth of every phase drifted by at most 26% of what
+the settling check allows (ss, 1.8 V).
+
+==========  ===========  ===========  ===========  ===========  =======
+Point       0.3 us       1 us         3 us         10 us        Change
+==========  ===========  ===========  ===========  ===========  =======
+tt, 1.62 V  16.4 / 13.1  16.5 / 13.1  16.3 / 12.9  17.0 / 13.6  0.21%
+tt, 1.8 V   11.6 / 8.0   15.3 / 11.9  16.1 / 12.7  15.5 / 12.1  0.28%
+tt, 1.95 V  16.8 / 13.5  19.0 / 15.7  19.1 / 15.7  18.9 / 15.6  0.07%
+ss, 1.62 V  17.4 / 13.7  8.5 / 6.7    18.4 / 14.7  17.9 / 14.2  0.47%
+ss, 1.8 V   19.5 / 15.9  20.4 / 16.8  21.0 / 17.4  20.9 / 17.3  0.08%
+ss, 1.95 V  19.4 / 15.7  20.9 / 17.3  20.9 / 17.3  20.9 / 17.3  0.07%
+ff, 1.62 V  15.0 / 11.8  17.4 / 14.2  17.1 / 14.0  17.3 / 14.1  0.07%
+ff, 1.8 V   5.9 / 5.7    12.1 / 8.8   12.5 / 9.4   11.1 / 7.9   0.98%
+ff, 1.95 V  14.4 / 11.3  17.1 / 14.0  17.0 / 13.9  16.6 / 13.5  0.17%
+==========  ===========  ===========  ===========  ===========  =======
+
+At ss and 1.95 V the figures depend on the tolerance itself (wake deck at 100 ns, by hand as above, both
+ranges). With reltol 1e-7 and 1e-8 VREF peaks at 1.22 V instead of 1.50 V, and the paths part about 4.5 us
+after EN, while the start-up still pulls. Halving the step at 1e-7 moved nothing (16.70 / 16.27 us at
+50 ns). The release at this point is balanced finely enough that a difference of the order of the solver's
+tolerance picks the path, so no step makes these figures converge. It is a property of the start-up, not of
+the bench.
+
+======  =============  =============  =============
+reltol  t_vref_us      t_iref_us      Peak ratio
+======  =============  =============  =============
+1e-4    19.15 / 19.11  15.60 / 15.55  1.655 / 1.655
+1e-5    19.22 / 19.21  15.67 / 15.64  1.653 / 1.654
+1e-6    19.24 / 18.56  15.69 / 15.03  1.653 / 1.676
+1e-7    16.71 / 16.27  12.79 / 12.23  1.346 / 1.356
+1e-8    16.07 / 17.10  12.00 / 13.24  1.360 / 1.336
+======  =============  =============  =============
+
+The other benches that read a settling were checked the same way, each against the step halved by hand.
+
+* The start bench reads VREF's final value after each case. At the nine points (``signoff sim
+  signoff/cuarta.toml start --corner tt,ss,ff --at vdd=1.62,1.8,1.95 --samples 0``, commit 329b896,
+  extracted core) halving every step, 100 ns to 50 ns and 200 ns to 100 ns for the long ramps, moved no
+  case by more than 0.003% (en_toggle at ss and 1.62 V, 0.90978 against 0.90980 V). It is unchanged.
+* The trim bench reads averages 12 us into each slot and 60 us after each wake-up. At tt and ss (``signoff
+  sim signoff/cuarta.toml trim --corner tt --samples 0``, and ss) a step of 100 ns instead of 200 ns moved
+  no figure by more than 0.003% (iref_tc_1u_ppm at ss, 54.675 against 54.677). It is unchanged.
+* The model bench fits the wake-up's time constants from its own wake runs. These now take the wake
+  bench's step and tolerance, which a test holds equal to the wake deck's. At tt and ss (``signoff sim
+  signoff/cuarta.toml model --corner tt --samples 0``, and ss) halving every step of the bench moved the
+  transistor wake times by at most 1.1% (t_iref at tt and 1.8 V), the fitted time constants by at most
+  1.1% and their supply terms by at most 3.3% (tau_iref_v1 at tt), and iref_err_pct by 0.006%. With the
+  old 50 ns and default tolerance the same bench at tt fitted tau_vref 1.22 us and tau_iref 1.50 us, against
+  1.76 and 1.80 us now, because its transistor wake-up at 1.8 V read 5.60 us where it reads 8.09 us.
+
+The forced bench, which reads VREF after its start-up cases with a 100 ns step, was not checked.
