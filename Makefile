@@ -6,7 +6,7 @@ CONFIG := signoff/cuarta.toml
 CORE_CONFIG := signoff/cuarta_core.toml
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
-.PHONY: all check test signoff typical restc sim spread wake-split layout layout-png model fit trim-map duty plots clean
+.PHONY: all check test signoff typical restc sim spread wake-split wake-step layout layout-png model fit trim-map duty plots clean
 
 all: test
 
@@ -20,13 +20,13 @@ signoff: layout model
 	status=0; signoff run $(CORE_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 # the macro at typical: wake from EN, VREF and IREF in both ranges
-typical:
+typical: layout model
 	signoff sim $(CONFIG) func --corner tt
 
 # one bench at one corner while designing, e.g. make sim BENCH=wake CORNER=ss
 BENCH ?= func
 CORNER ?= tt
-sim:
+sim: layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the untrimmed spread of IREF and VREF over 100 mismatch samples at tt, beside the rows' 20
@@ -41,6 +41,17 @@ wake-split: layout model
 	signoff sim $(CONFIG) split --corner tt,ss,ff --at vdd=1.62,1.8,1.95 --out $(SPLIT_OUT)/wake
 	signoff sim $(CONFIG) kick --corner tt,ss,ff --at vdd=1.8 --out $(SPLIT_OUT)/kick
 	$(PYTHON) -m cuarta.split table $(SPLIT_OUT)/wake $(SPLIT_OUT)/kick
+
+# the wake benches at their maximum step and at half of it, each corner and supply, to agree within 2%.
+# signoff sim also fails on a missed row, which is not judged here; a run that failed leaves no figures,
+# and the comparison fails on those.
+WAKE_BENCHES := wake rewake
+WAKE_STEP_OUT ?= build/wake_step
+wake-step: layout model
+	steps=$$($(PYTHON) -m cuarta.stepcheck steps $(WAKE_BENCHES:%=benches/%.sp)) || exit 1; \
+	signoff sim $(CONFIG) $(WAKE_BENCHES) --corner tt,ss,ff --at vdd=1.62,1.8,1.95 \
+		--at wake_step=$$steps --samples 0 --out $(WAKE_STEP_OUT); \
+	$(PYTHON) -m cuarta.stepcheck compare $(WAKE_STEP_OUT)/spec $${steps%,*} $${steps#*,} $(WAKE_BENCHES)
 
 # resistor TC of the candidate segment shapes, from the kit's typical models
 restc: build/restc/run.log
