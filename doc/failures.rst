@@ -129,6 +129,9 @@ segments gave 14.5 ppm/C at tt but VREF at 0.89 V, closer to the 0.8 V edge over
 Slow end of the wake-up
 -----------------------
 
+The wake-up figures of this entry were read with the wake bench's old 50 ns step and ngspice's default
+tolerance, which put some of them several microseconds low (The wake bench's step, below).
+
 After the changes above the last few percent of the core current still settle with a time constant of
 4 to 8 us, and a kick into vp shows a 15% tail with that time constant even in small signal (``stab`` at tt
 and at the crossings). Three more attempts were tried and dropped, each in scratch decks of the macro at tt,
@@ -419,3 +422,70 @@ The other benches that read a settling were checked the same way, each against t
   1.76 and 1.80 us now, because its transistor wake-up at 1.8 V read 5.60 us where it reads 8.09 us.
 
 The forced bench, which reads VREF after its start-up cases with a 100 ns step, was not checked.
+
+A core without the slow mode, with a start-up of its own (candidate, not built)
+-------------------------------------------------------------------------------
+
+The fifth attempt takes vn's charging current off tap x. MN1 is no longer a diode. The x copy feeds MN1's
+drain d1h, and d1h drives a PMOS follower MF (W 16 L 1 lvt, body on its source) whose source is vn, with
+two core units on vp as its bias. vn is then driven at low impedance, and MN1 carries the x copy at every
+frequency that d1h follows, so the error at g becomes gm (y - x) alone and the common mode of the tap
+comparison no longer needs tens of picofarad-microseconds to settle. MF needs vn - x to exceed its VSG by
+about 0.1 V, so MN1 and MN2 became two W 8.7 L 17.3 in series (300 um2 each, moderate inversion), MN3 W 8
+L 16 at MN1's current density. The tap copies' filter lost its job and went, the MIM at g became 0.5 pF, and
+d1h got 0.5 pF of its own. With 0.1 pF on d1h the follower loop oscillated near 1 MHz, and with 0.3 pF it
+rang for 10 us after the start-up. MN2's cascode stayed on vc, since on vn it moved VREF to 0.82 to 0.89 V.
+
+In small signal the attempt does what the hand analysis said. At the g/gate break the loop crosses at
+114 to 119 kHz with 82 to 85 degrees of margin and rings by less than 0.4%, and the kick's tail on VREF is
+1.3 to 1.7 us against 4.4 to 4.5 us (tt, ss and ff, scratch decks of the schematic, 10 ns, run outside the
+sign-off). The kick's response has no long tail left, and the wake-up is set by the start-up alone.
+
+Today's start-up does not suit it. It lets go while vn is still 100 to 250 mV below its working level, the
+core falls back and the start-up pulls again, two or three times at ff. Its VDD pre-charge of vn then
+over-drives the core (VREF peaks of 1.5 to 1.9 times final), and without it the first release dies. A
+study of 19 start-up variants on the candidate (scratch decks, schematic, 10 ns) found one that releases
+once at every point. It ends the vn boost, now a 2I copy of vp, at the first lock, and holds the pull until
+d1h has stopped rising. Both signals come from a slice of MF (W 4 L 1, same gate and source) switched into
+an NMOS mirror while the pull is on and compared with I/16 and I/8 copies. The variants that failed were an
+NMOS follower from d1h (it never conducts, since d1h sits below vn while vn slews), a boost gated by MF
+conducting (released too early), a replica of MN1 on x (it does not track MN1 unless W and L are the same,
+and coupled x to vn), freeing g at the first lock (re-arms, 23 us), a stiffer replica of MG (peaks of 1.33
+to 1.61) and a release current from VEB over a poly resistor (its power-down leak biased the core, and
+once mended it overshot at ss).
+
+Both candidate blocks are kept as design-time netlists in ``benches/blocks/candidate/``, and the bench
+``candidate`` runs the wake deck on them with the wake bench's settings (``signoff sim signoff/cuarta.toml
+candidate --corner tt,ss,ff --at vdd=1.62,1.8,1.95``, commit of this entry, schematic, 100 ns and reltol
+1e-5). Halving the step to 50 ns moved no figure by more than 1.1%.
+
+.. list-table:: Candidate wake-up, VREF 1% / IREF 2% in us (both ranges within 0.3 us) and VREF's peak
+   :header-rows: 1
+
+   * - Corner
+     - 1.62 V
+     - 1.8 V
+     - 1.95 V
+   * - tt
+     - 10.9 / 8.8, 1.00
+     - 7.2 / 4.6, 1.00
+     - 7.8 / 6.0, 1.06
+   * - ss
+     - 13.4 / 10.5, 1.00
+     - 9.9 / 7.0, 1.00
+     - 9.3 / 7.0, 1.07
+   * - ff
+     - 11.7 / 10.3, 1.00
+     - 10.4 / 9.0, 1.00
+     - 9.3 / 7.9, 1.00
+
+Against today's core in the same conditions (5.3 to 19.5 us, peaks up to 1.65) the candidate meets the
+peak row at every point and the 20 us rows with room, and misses the 12 us target only at ss and 1.62 V.
+It is not built into the macro, because none of its other rows has been run. The two more units on vp
+raise the supply current to about 20.6 uA at tt (24.78 uA from VDD with 4.14 uA of IREF), above the 20 uA
+aimed at, VREF moves to 0.935 to 1.002 V, MN1 keeps only 0.12 V across it at ss and 1.62 V, where loading MF
+with the detector's slice moved VREF by up to 14 mV, and TC, PSRR, the spread, the trim centring, the
+start cases, the forced bench (which looks for MN2's fingers) and the layout are all to do. What the
+start-up still needs is a release current that does not follow the supply. The L 12 chain gives 1.18,
+1.57 and 1.93 uA at tt and 1.62, 1.8 and 1.95 V, so the 1.62 V points are released 20 to 40% below their
+working current and take 6 to 8 us to recover, which is where the 13.4 us at ss comes from.

@@ -142,6 +142,13 @@ points, and print the table of `doc/wake.rst`:
 
     make wake-split
 
+Check that the wake and re-wake benches' maximum step is fine enough (each figure within 2% at half the
+step, at the nine corner and supply points), and measure the untrimmed spread over 100 mismatch samples
+instead of the rows' 20:
+
+    make wake-step
+    make spread
+
 Redraw the datasheet's curves from the last whole sign-off run:
 
     make plots
