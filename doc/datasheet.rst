@@ -92,11 +92,12 @@ Electrical characteristics
 --------------------------
 
 The figures come from one whole sign-off run, ``signoff run signoff/cuarta.toml`` through ``.ci/run`` on a
-clean clone of commit bebac93, whose circuits are those of this page. The core is simulated from the
+clean clone of commit 2a9e009, whose circuits are those of this page. The core is simulated from the
 extracted netlist of its drawn layout (capacitance only) and the start-up, trim array and power-down block
 from their schematics with estimated wire loads. The sign-off corners are tt (1.8 V, 27 C), ss (1.62 V,
 0 C, high resistors and capacitors) and ff (1.95 V, 70 C, low resistors and capacitors), and the wake-up and
-PSRR are also run at the other supplies. Min and max are taken over the three corners, typical is tt.
+PSRR are also run at the other supplies. The wake-ups are read with a 100 ns step and a relative tolerance
+of 1e-5, at which halving the step moves none by more than 1.2%. Min and max are taken over the three corners, typical is tt.
 Mismatch figures are from 20 fixed-seed samples at tt, and 20 at each corner for the trimmed IREF. Figures
 marked model bench come from the transistor runs that the model bench of the same run makes to fit the
 model, at the corner's own supply and temperature.
@@ -197,18 +198,46 @@ model, at the corner's own supply and temperature.
      - 2
    * - EN to VREF within 1%
      - every supply, both ranges
-     - 4.97 (ff, 1.8 V)
-     - 5.6
-     - 19.3 (ss, 1.8 V)
+     - 5.28 (ff, 1.8 V)
+     - 8.09
+     - 19.5 (ss, 1.8 V)
      - us
      - 20 (stretch 5)
    * - EN to IREF within 2%
      - every supply, both ranges
-     - 5.85 (tt, 1.8 V)
-     - 5.86
-     - 15.7 (ss, 1.8 V)
+     - 5.87 (ff, 1.8 V)
+     - 7.03
+     - 15.9 (ss, 1.8 V)
      - us
      - 20 (stretch 5)
+   * - EN to VREF within 1%, mismatch
+     - ss, every supply, 20 samples
+     - 8.21 (1.62 V)
+     -
+     - 21.8 (1.8 V)
+     - us
+     - 20 (open)
+   * - EN to IREF within 2%, mismatch
+     - ss, every supply, 20 samples
+     - 8.07 (1.62 V)
+     -
+     - 18.2 (1.8 V)
+     - us
+     - 20
+   * - VREF's peak during the wake-up
+     - every supply, over its final value
+     - 1.00 (1.62 V)
+     - 1.09
+     - 1.65 (ss, 1.95 V)
+     -
+     - 1.10 (open)
+   * - Wake-up after EN low for 0.3 to 10 us
+     - every supply, both outputs and ranges
+     - 5.73 (ff, 1.8 V)
+     - 16.1
+     - 21.0 (ss, 1.8 V)
+     - us
+     - 20 (open)
    * - Supply current less IREF, 4 uA range
      - EN high
      - 16.8 (ss, model bench)
@@ -272,6 +301,13 @@ model, at the corner's own supply and temperature.
      - 0.0010 (ss)
      - %
      - 20
+   * - Slow mode after the same kick
+     - time constant of VREF's tail
+     - 4.67 (ff)
+     - 4.75
+     - 4.85 (ss)
+     - us
+     - target 1.5 (missed)
    * - Model against transistors on IREF
      - trimmed code, 0, 27 and 70 C, every supply, both ranges
      - 0.028 (ff)
@@ -281,11 +317,11 @@ model, at the corner's own supply and temperature.
      - 2
 
 The wake-up depends on the supply more than on the corner, and not monotonically. After the start-up lets
-go, the core reaches its working point along a slow mode of its NMOS gate line vn, from below at 1.62 V at
-tt and ff and from above after an overshoot at the higher supplies. Where the release leaves the core close
-to its working point (tt and ff at 1.8 V, ss at 1.62 V) both outputs are in their bands within 5 to 10 us,
-and elsewhere the tail of the slow mode sets 13 to 19 us. The wake-up at every corner and supply is in the
-table below.
+go, the core reaches its working point along a slow mode of its NMOS gate line vn, with a time constant of
+4.7 to 4.9 us, from below at 1.62 V at tt and ff and from above after an overshoot at the higher supplies.
+Where the release leaves the core close to its working point (tt and ff at 1.8 V) both outputs are in their
+bands within 5 to 8 us, and elsewhere the tail of the slow mode sets 13 to 19.5 us. The wake-up at every
+corner and supply is in the table below.
 
 .. list-table:: Wake-up in us, VREF within 1% / IREF within 2% (both ranges alike within 0.03 us)
    :header-rows: 1
@@ -295,27 +331,31 @@ table below.
      - 1.8 V
      - 1.95 V
    * - tt, 27 C
-     - 19.0 / 15.6
-     - 5.6 / 5.9
-     - 16.8 / 13.5
+     - 18.7 / 15.3
+     - 8.1 / 7.0
+     - 17.0 / 13.7
    * - ss, 0 C
-     - 7.9 / 9.7
-     - 19.3 / 15.7
-     - 19.0 / 15.4
+     - 13.3 / 10.1
+     - 19.5 / 15.9
+     - 19.2 / 15.7
    * - ff, 70 C
-     - 17.7 / 14.5
-     - 5.0 / 6.0
-     - 13.6 / 10.5
+     - 17.4 / 14.2
+     - 5.3 / 5.9
+     - 14.0 / 10.9
 
-Note that both outputs overshoot during the wake-up at 1.8 V and above. At ss and 1.95 V, VREF peaks at
-1.66 times its final value (about 1.51 V) and IREF at 2.45 times, about 5.5 us after EN, and at tt and
-1.8 V the peaks are 1.08 and 1.22 times (the same run's wake records). A circuit that must not see VREF
-above its settled value should wait for the wake-up time before it uses either output. At 1.62 V the
-overshoot is below 1% on VREF and 9% on IREF at ss, and at tt and ff the outputs approach from below.
+Over the 20 mismatch samples at ss the VREF wake-up reaches 21.8 us at 1.8 V, above the 20 us limit, which
+is open in ``signoff/pending``. Note that VREF overshoots during the wake-up at 1.8 V and above. At ss and
+1.95 V it peaks at 1.65 times its final value (about 1.51 V), and at tt and ff at 1.8 V at 1.09 and 1.10
+times. A circuit that must not see VREF above its settled value should wait for the wake-up time before it
+uses either output. At 1.62 V VREF approaches from below, except for a 1.5% overshoot at ss. After a short
+sleep the macro wakes no faster than after a long one: with EN low for 0.3 to 10 us the wake-up takes up to
+21.0 us at ss and 1.8 V, and 16.1 us at tt and 1.8 V against 8.1 us from a long sleep.
 
-The crossing ff, 70 C, 1.62 V with high resistors and capacitors is not a sign-off corner, and there the
-VREF wake-up takes 24.1 us, above the 20 us limit. It is listed as open in ``signoff/pending`` and recorded
-with the other crossings in the crossings note. Of the 5 us stretch, only VREF at ff and 1.8 V meets it.
+The crossing ff, 70 C, 1.62 V with high resistors and capacitors is not a sign-off corner. There the VREF
+wake-up took 24.1 us in the crossings record, which was read with the wake bench's old 50 ns step and was
+not run again. It is listed as open in ``signoff/pending``. The 5 us stretch is met at no corner and supply.
+The design failure notes describe a candidate core and start-up that remove the slow mode and wake in 7.2
+to 13.4 us without overshoot (schematic, not yet part of the macro).
 
 Curves
 ------
@@ -358,7 +398,7 @@ supplies puts the trimmed error at 1.01% at worst (ff, 4 uA, 0 C, 1.62 V), with 
 
 The trim and range pins are meant to be static. The trim bench changes codes with EN high, but the
 transient of a code change has not been characterised. After a supply step with EN high, the core settles
-along the same slow mode that sets the low-supply wake-up, with a time constant of about 6 us at tt (the
+along the same slow mode that sets the wake-up, with a time constant of about 6 us at tt (the
 model bench's held runs at tt, extracted core), so a measurement that follows a supply step should wait
 about 30 us.
 

@@ -430,7 +430,7 @@ The fifth attempt takes vn's charging current off tap x. MN1 is no longer a diod
 drain d1h, and d1h drives a PMOS follower MF (W 16 L 1 lvt, body on its source) whose source is vn, with
 two core units on vp as its bias. vn is then driven at low impedance, and MN1 carries the x copy at every
 frequency that d1h follows, so the error at g becomes gm (y - x) alone and the common mode of the tap
-comparison no longer needs tens of picofarad-microseconds to settle. MF needs vn - x to exceed its VSG by
+comparison no longer settles along a slow mode of its own. MF needs vn - x to exceed its VSG by
 about 0.1 V, so MN1 and MN2 became two W 8.7 L 17.3 in series (300 um2 each, moderate inversion), MN3 W 8
 L 16 at MN1's current density. The tap copies' filter lost its job and went, the MIM at g became 0.5 pF, and
 d1h got 0.5 pF of its own. With 0.1 pF on d1h the follower loop oscillated near 1 MHz, and with 0.3 pF it
@@ -456,7 +456,7 @@ once mended it overshot at ss).
 
 Both candidate blocks are kept as design-time netlists in ``benches/blocks/candidate/``, and the bench
 ``candidate`` runs the wake deck on them with the wake bench's settings (``signoff sim signoff/cuarta.toml
-candidate --corner tt,ss,ff --at vdd=1.62,1.8,1.95``, commit of this entry, schematic, 100 ns and reltol
+candidate --corner tt,ss,ff --at vdd=1.62,1.8,1.95``, commit c561704, schematic, 100 ns and reltol
 1e-5). Halving the step to 50 ns moved no figure by more than 1.1%.
 
 .. list-table:: Candidate wake-up, VREF 1% / IREF 2% in us (both ranges within 0.3 us) and VREF's peak

@@ -63,8 +63,9 @@ figure, and ``model.iref_err_pct``, the largest IREF difference, which the row m
 Results
 -------
 
-From the model bench of the whole sign-off run at commit bebac93 (``signoff run signoff/cuarta.toml``
-through ``.ci/run`` on a clean clone), on the extracted core and the schematics of the other blocks:
+From the model bench of the whole sign-off run at commit 2a9e009 (``signoff run signoff/cuarta.toml``
+through ``.ci/run`` on a clean clone), on the extracted core and the schematics of the other blocks. Its
+wake-ups run with the wake bench's 100 ns step and reltol of 1e-5:
 
 .. list-table:: Model against transistors
    :header-rows: 1
@@ -86,13 +87,13 @@ through ``.ci/run`` on a clean clone), on the extracted core and the schematics 
      - 0.0003%
      - 0.0004%
    * - Wake-up time, largest difference over both outputs, ranges and supplies
-     - 0.04 us
      - 0.03 us
-     - 0.06 us
+     - 0.03 us
+     - 0.05 us
    * - Fitted tau_vref and tau_iref at 1.8 V
-     - 1.22 and 1.50 us
-     - 4.19 and 4.01 us
-     - 1.08 and 1.53 us
+     - 1.76 and 1.80 us
+     - 4.23 and 4.06 us
+     - 1.15 and 1.50 us
 
 The trim law is linear in the units to four decimal places, so the code fit is exact to rounding. The
 remaining IREF difference is the part of the temperature and supply dependence that the quadratic in dT
@@ -102,7 +103,7 @@ What the model leaves out
 -------------------------
 
 The model reproduces each output's settling time at the three supplies, not the shape of the wake-up. The
-transistors overshoot at 1.8 V and above (VREF up to 1.66 times its final value at ss and 1.95 V) and
+transistors overshoot at 1.8 V and above (VREF up to 1.65 times its final value at ss and 1.95 V) and
 approach from below at 1.62 V at tt and ff, and the model rises monotonically at every supply. Between the three
 supplies the time constant is interpolated by its exponent, which the runs do not check. The supply
 currents have no supply term, and the wake time constants no temperature term, since each corner fixes
@@ -193,6 +194,11 @@ grid does not move the trimmed IREF near its 5% limit.
      - 5.61 and 5.87 us
      - 19.33 and 15.71 us
      - 4.98 and 6.01 us
+
+The records were made on the cards of commit 9320f92, whose wake-up time constants were fitted to the
+wake bench's old 50 ns step at the default tolerance, so the slowest wake-up above is that step's figure.
+The wake bench now reads 8.09 and 7.03 us at tt, 19.50 and 15.89 us at ss and 5.28 and 5.87 us at ff (1.8 V,
+run at 2a9e009). The records were not run again on the new cards. The trim map uses no wake-up figure.
 
 The wake-up is the same in every cycle to 0.001 us, because 50 us with EN low puts the model fully to
 sleep. The average current is the awake current (IREF plus the supply current less IREF) times the duty, plus

@@ -220,3 +220,14 @@ error 2.5, 3.0, 3.3 and 3.1%. At 1e-4 it reads 8.08 and 8.12 us at 10 and 5 ns, 
 us (the tt command with ``--at tol=1e-3 --at maxstep=2.5n,1.25n`` and with ``--at tol=1e-5``). The slow
 mode's share of the release is a few millivolts on vn, not many times the default tolerance on a 0.76 V
 node, so the settling time wanders with it. Both benches therefore set 1e-4.
+
+A core without the slow mode
+----------------------------
+
+The design failure notes describe a candidate core in which vn is driven by a follower, so that vn's charge
+no longer passes through tap x, and a start-up that holds its pull until vn is locked. Its kick's tail is
+1.3 to 1.7 us, and its wake-up at the nine points is 7.2 to 13.4 us for VREF with a peak of 1.07 at most
+(bench ``candidate``, schematic, commit c561704). It no longer ends on one exponential, so ``make
+wake-split``'s tail fit refuses it, and the wake bench's settling times are the figures to compare. What
+is left of its wake-up is the release itself, 3 to 5 us after EN, and the recovery from a release 20 to 40%
+below the working current at 1.62 V.

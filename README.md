@@ -50,16 +50,17 @@ stands in for the macro in longer simulations. The core is drawn in Magic from t
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/cuarta.toml` (run through `.ci/run` on a clean
-clone of commit bebac93, whose circuits and benches are those of this table's commit), at the corners tt
-(1.8 V, 27 C), ss (1.62 V, 0 C, high resistors and capacitors) and ff (1.95 V, 70 C, low), with the wake,
-PSRR and start rows also at the other supplies.
-The core is the extracted netlist of its drawn layout (capacitance only) and the start-up, trim array and
-power-down block are schematics with estimated wire loads. Each figure is the worst over the corners,
-supplies and, where a row has them, the 20 fixed-seed mismatch samples. None comes from a model, except
-that the model row compares the model with these transistors. The datasheet, `doc/datasheet.rst`, gives
-the same run's figures with their minimum, typical and maximum, and its curves. Open items are listed with
-their reasons in `signoff/pending`.
+The figures below come from one whole `signoff run signoff/cuarta.toml`, run through `.ci/run` on a clean
+clone of commit 2a9e009 (1590 s on 8 cores), at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C, high
+resistors and capacitors) and ff (1.95 V, 70 C, low), with the wake, re-wake, PSRR and start rows also at
+the other supplies. Later commits change only documents and add a design-time bench that the sign-off run
+leaves out. The core is the extracted netlist of its drawn layout (capacitance only) and the start-up, trim
+array and power-down block are schematics with estimated wire loads. Each figure is the worst over the
+corners, supplies and, where a row has them, the 20 fixed-seed mismatch samples. None comes from a model,
+except that the model row compares the model with these transistors. The wake benches run with a maximum
+step of 100 ns and a relative tolerance of 1e-5, at which halving the step moves no wake figure by more than
+1.2% (`make wake-step`). The datasheet, `doc/datasheet.rst`, gives the same run's figures with their
+minimum, typical and maximum, and its curves. Open items are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -75,8 +76,10 @@ their reasons in `signoff/pending`.
 | the same, mismatch at tt, ss and ff | 5% | 1.58% | ff sample 10 | met |
 | IREF error at code 16 before trim (reported) | none | 3.5% (tt) to 20.5% | | reported |
 | Largest trim step | 2% | 1.79% | ff | met |
-| EN to VREF within 1% | 20 us (stretch 5) | 19.3 us | ss, 1.8 V | met (stretch missed) |
-| EN to IREF within 2% | 20 us (stretch 5) | 15.7 us | ss, 1.8 V | met (stretch missed) |
+| EN to VREF within 1% | 20 us (stretch 5) | 19.5 us | ss, 1.8 V | met (stretch missed) |
+| EN to IREF within 2% | 20 us (stretch 5) | 15.9 us | ss, 1.8 V | met (stretch missed) |
+| EN to VREF within 1%, 20 samples at ss | 20 us | 21.8 us | ss, 1.8 V, sample 20 | missed, open |
+| EN to IREF within 2%, 20 samples at ss | 20 us | 18.2 us | ss, 1.8 V, sample 20 | met |
 | Active supply current less IREF, 4 uA range | 24 uA | 19.0 uA | tt | met |
 | Power-down supply current | 200 nA | 2.7 nA | ff | met |
 | VREF after every start-up case | 0.8 to 1.2 V | 0.909 V | tt | met |
@@ -85,23 +88,34 @@ their reasons in `signoff/pending`.
 | Model against transistors on IREF | 2% | 0.043% | ss | met |
 | Core loop gain at DC (project row) | at least 10 | 127 | ff | met |
 | Core loop phase margin (project row) | at least 45 deg | 73.3 deg | ss | met |
+| VREF's peak during the wake-up over its final value (project row) | 1.10 | 1.65 | ss, 1.95 V | missed, open |
+| Wake-up after EN was low for 0.3 to 10 us (project row) | 20 us | 21.0 us | ss, 1.8 V | missed, open |
 | IREF spread at code 16, sigma over mean (project row) | 2.5% | 2.43% (2.54% over 100 samples) | tt, 20 samples | met, at the edge |
-| VREF spread after wake-up, sigma over mean (project row) | 2.5% | 2.33% | tt, 20 samples | met |
+| VREF spread after wake-up, sigma over mean (project row) | 2.5% | 2.33% (2.20% over 100) | tt, 20 samples | met |
 | VREF after start-up under the review's forced mismatch (project row) | 0.8 to 1.2 V | 0.892 V | tt | met |
 | VREF TC of the drawn core alone (`signoff/cuarta_core.toml`) | 75 ppm/C | 47.4 ppm/C | ff | met |
 
-Two of these margins are thin. The VREF wake-up at ss and 1.8 V is 0.7 us inside its limit, and at the
-crossing ff, 70 C, 1.62 V with high resistors and capacitors it is 24.1 us (`doc/crossings.rst`, listed in
-`signoff/pending`). The IREF spread reads 2.43% on the row's 20 samples, while 100 samples of the same
-deck give 2.54% (`signoff sim signoff/cuarta.toml func --corner tt --samples 100`, extracted core, commit
-fcb9edd), so the row passes by less than its own sampling noise. The causes, the slow mode of vn and the
-tap copies' mismatch, are in `doc/failures.rst`.
+The wake-up is where this macro falls short. With a converged step its VREF wake-up ranges from 5.3 us (ff,
+1.8 V) to 19.5 us (ss, 1.8 V), 0.5 us inside the limit, and over the 20 samples at ss it reaches 21.8 us.
+After the release the core settles along one slow mode of its tap gate line vn, whose time constant after
+a small kick is 4.7 to 4.9 us (the stab bench's `slow_tau_us`), and how far the release leaves the core
+from its working point varies with supply, corner and sample. At 1.8 and 1.95 V the release also
+over-drives the core, and VREF peaks at up to 1.65 times its final value. The wake-up's target of 12 us
+and the slow mode's of 1.5 us are therefore missed by a wide margin, and the 5 us stretch is met at no
+point. `doc/wake.rst` splits each wake-up into its parts, and `doc/failures.rst`
+gives the hand analysis of the slow mode and five attempts on it. The last of them, a core whose vn is
+driven by a follower, with a start-up that holds its pull until vn is locked, wakes in 7.2 to 13.4 us with
+peaks of 1.07 at most at the nine corner and supply points (schematic, bench `candidate`). Its other rows
+and its layout are not done, so the macro does not use it yet. The IREF spread passes its 20-sample row by
+less than its own sampling noise, since 100 samples give 2.54% (`make spread` at commit 254c877, extracted
+core).
 
 The drawn core passes DRC (Magic's full rules and the kit's KLayout deck) and LVS in
 `signoff/cuarta_core.toml`, whose two planted faults (one Q2 emitter open, Q2 of seven units) are caught.
 The macro's own planted faults, the start-up's pull-down never driven and a trim bit built at half its
 weight, are caught by iq_active and trim_step in the same run.
-The loop's crossover lies between 134 and 267 kHz over the corners and crossings. The resistor TC that set
+The loop's crossover lies between 186 and 196 kHz at the sign-off corners (134 to 267 kHz with the
+crossings). The resistor TC that set
 the core's ratios is in `doc/restc.rst`, the start-up's levels in `doc/startup.rst`, the trim array in
 `doc/trim.rst`, the crossings of the ranges in `doc/crossings.rst`, the Verilog-A model with its fit and
 records in `doc/model.rst`, where the wake-up spends its time in `doc/wake.rst`, and the review table in
