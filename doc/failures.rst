@@ -489,3 +489,11 @@ start cases, the forced bench (which looks for MN2's fingers) and the layout are
 start-up still needs is a release current that does not follow the supply. The L 12 chain gives 1.18,
 1.57 and 1.93 uA at tt and 1.62, 1.8 and 1.95 V, so the 1.62 V points are released 20 to 40% below their
 working current and take 6 to 8 us to recover, which is where the 13.4 us at ss comes from.
+
+Three of the other benches were run on the candidate afterwards, outside the sign-off (the vtc, psrr and func
+decks on the schematic cells of this entry, scratch decks at 1.8 V for vtc). Its supply rejection at 1 kHz and
+1.62 V is 54.8, 52.5 and 44.2 dB at tt, ss and ff, and IREF at code 16 is 4.15 uA at tt. VREF's TC is far
+off, 193, 730 and 99.5 ppm/C at tt, ss and ff against 75. VREF falls with temperature at every corner (at
+ss from 1.002 V at 0 C to 0.953 V at 70 C), so the new MN1 to MN3 have moved G and the curvature, and
+at ss and 0 C MN1 sits near the edge of saturation. R4 and R3 would have to be solved again for this
+core before anything else.

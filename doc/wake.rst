@@ -231,3 +231,4 @@ no longer passes through tap x, and a start-up that holds its pull until vn is l
 wake-split``'s tail fit refuses it, and the wake bench's settling times are the figures to compare. What
 is left of its wake-up is the release itself, 3 to 5 us after EN, and the recovery from a release 20 to 40%
 below the working current at 1.62 V.
+Its VREF TC is 99 to 730 ppm/C (design failure notes), so its resistor ratios must be solved again first.

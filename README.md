@@ -105,8 +105,8 @@ and the slow mode's of 1.5 us are therefore missed by a wide margin, and the 5 u
 point. `doc/wake.rst` splits each wake-up into its parts, and `doc/failures.rst`
 gives the hand analysis of the slow mode and five attempts on it. The last of them, a core whose vn is
 driven by a follower, with a start-up that holds its pull until vn is locked, wakes in 7.2 to 13.4 us with
-peaks of 1.07 at most at the nine corner and supply points (schematic, bench `candidate`). Its other rows
-and its layout are not done, so the macro does not use it yet. The IREF spread passes its 20-sample row by
+peaks of 1.07 at most at the nine corner and supply points (schematic, bench `candidate`). Its VREF TC is
+99 to 730 ppm/C, far past 75, its other rows and its layout are not done, so the macro does not use it. The IREF spread passes its 20-sample row by
 less than its own sampling noise, since 100 samples give 2.54% (`make spread` at commit 254c877, extracted
 core).
 
