@@ -251,13 +251,18 @@ BENCHES = {"func": func, "vtc": vtc, "psrr": psrr, "wake": wake, "rewake": rewak
            "stab": stab}
 
 
+def run_bench(benches, name):
+    """Print the figures of one bench's run, from the folder that signoff names in SIGNOFF_DIR."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    text = (folder / "run.log").read_text(errors="replace")
+    for line in benches[name](folder, text):
+        print(line)
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         sys.exit(f"usage: python3 -m cuarta.post {{{','.join(BENCHES)}}}")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    text = (folder / "run.log").read_text(errors="replace")
-    for line in BENCHES[argv[1]](folder, text):
-        print(line)
+    run_bench(BENCHES, argv[1])
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Where the wake-up spends its time: the start-up's release, the overshoot and the tail of the settling."""
 
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from cuarta import measure
-from cuarta.post import number, records, waveform, working
+from cuarta.post import number, records, run_bench, waveform, working
 
 EN_EDGE = 2e-6
 KICK_TIME = 40e-6
@@ -271,10 +270,7 @@ def main(argv):
         return
     if len(argv) != 2 or argv[1] not in BENCHES:
         sys.exit("usage: python3 -m cuarta.split {wake,kick} | python3 -m cuarta.split table WAKE_RUN KICK_RUN")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    text = (folder / "run.log").read_text(errors="replace")
-    for line in BENCHES[argv[1]](folder, text):
-        print(line)
+    run_bench(BENCHES, argv[1])
 
 
 if __name__ == "__main__":
