@@ -172,10 +172,10 @@ Redraw the datasheet's curves from the last whole sign-off run:
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file as a SPICE subcircuit, and the macro netlist `cuarta.spice` above them |
-| `benches/` | ngspice decks, one for each sign-off bench, their shared fixture, and design-time decks in `blocks/` |
+| `benches/` | ngspice decks, one for each sign-off bench, their shared fixture, and design-time decks in `blocks/`, with the candidate core and start-up of the failure notes in `blocks/candidate/` |
 | `layout/` | `cuarta_core.tcl`, the Magic script that draws the core; `make layout` writes its GDS under `build/` |
 | `model/` | `cuarta.va`, the Verilog-A model of the macro; `make model` compiles it with OpenVAF under `build/` |
 | `cuarta/` | Python: bench post-processing, measures, an ngspice session, the trim search, the model fit and its records, and the curves of a run |
 | `tests/` | pytest tests of the Python code, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the macro and of the drawn core, the copies of the locked limits and the list of open items |
-| `doc/` | the datasheet and its curves with their script, the model note, the design review table, the start-up, resistor, trim and crossings notes, and the design failures met so far |
+| `doc/` | the datasheet and its curves with their script, the model note, the design review table, the start-up, resistor, trim, crossings and wake-up notes, and the design failures met so far |
