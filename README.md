@@ -53,8 +53,9 @@ stands in for the macro in longer simulations. The core is drawn in Magic from t
 The figures below come from one whole `signoff run signoff/cuarta.toml`, run through `.ci/run` on a clean
 clone of commit 2a9e009 (1590 s on 8 cores), at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C, high
 resistors and capacitors) and ff (1.95 V, 70 C, low), with the wake, re-wake, PSRR and start rows also at
-the other supplies. Later commits change only documents and add a design-time bench that the sign-off run
-leaves out. The core is the extracted netlist of its drawn layout (capacitance only) and the start-up, trim
+the other supplies. Later commits change only documents, the Python's structure and a design-time bench
+that the sign-off run leaves out, and `.ci/run` on a clean clone of commit e1e48a3 gave the same figures to
+the last digit (1214 s). The core is the extracted netlist of its drawn layout (capacitance only) and the start-up, trim
 array and power-down block are schematics with estimated wire loads. Each figure is the worst over the
 corners, supplies and, where a row has them, the 20 fixed-seed mismatch samples. None comes from a model,
 except that the model row compares the model with these transistors. The wake benches run with a maximum
