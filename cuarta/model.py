@@ -12,6 +12,7 @@ from scipy.optimize import least_squares
 from cuarta import trim
 from cuarta.measure import checked_record, settle_time
 from cuarta.ngspice import BenchEnvironmentError, NgspiceError, Session, bench_environment
+from cuarta.post import EN_EDGE, IREF_BAND, VREF_BAND
 
 FIT_TEMPERATURES = (0.0, 17.5, 35.0, 52.5, 70.0)
 NOMINAL_TEMPERATURE = 27.0
@@ -21,12 +22,10 @@ RANGE_SUFFIX = {"1u": "low", "4u": "high"}
 
 # wake and idd benches' records; the wake runs use the wake bench's step and tolerance (Design failures,
 # The wake bench's step)
-EN_EDGE = 2e-6
 WAKE_STOP, WAKE_STEP, WAKE_TAIL = 42e-6, 100e-9, 2e-6
 WAKE_RELTOL = 1e-5
 IDD_STOP, IDD_STEP, IDD_OFF = 150e-6, 100e-9, 50e-6
 IDD_ON_WINDOW, IDD_OFF_WINDOW = (45e-6, 50e-6), (140e-6, 150e-6)
-VREF_BAND, IREF_BAND = 0.01, 0.02
 
 MODEL_NAME = "cuarta_fitted"
 DUT = "VIDD VDD vdd_macro DC 0\nXdut vdd_macro 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE VREF IREF cuarta"

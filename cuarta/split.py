@@ -7,11 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from cuarta import measure
-from cuarta.post import number, records, run_bench, waveform, working
+from cuarta.post import EN_EDGE, IREF_BAND, KICK_TIME, VREF_BAND, number, records, run_bench, waveform, working
 
-EN_EDGE = 2e-6
-KICK_TIME = 40e-6
-SETTLE_BANDS = {"vref": 0.01, "iref": 0.02}
+SETTLE_BANDS = {"vref": VREF_BAND, "iref": IREF_BAND}
 
 # the tail of the wake-up, as a share of the final value, and of the kick, as a share of its peak
 # Where the release leaves the slow mode little to do (tt and ff at 1.8 V), the fast loop's ringing still
