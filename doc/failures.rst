@@ -270,6 +270,9 @@ structure the tail stays near 4 us, and the release then has to land within a fe
 point, which the sensitivity of I to vn (about 8% of I for 10 mV at the release) rules out.
 
 Four attempts were made in the same scratch decks and dropped. None of them is in the repository.
+The scratch figures of this entry and of the next were read at a 10 ns step and ngspice's default
+tolerance, and none was checked at half the step. The tolerance alone moves a settling time by several
+percent (The wake bench's step), so they rank the variants and are not held against any limit.
 
 1. A comparator with a mirror load. MN1 and MN2 became a common-gate pair whose drains meet in a PMOS
    mirror with g on MN2's side, so that g integrates the true difference gm (x - y). A small diode MN0
@@ -438,8 +441,8 @@ rang for 10 us after the start-up. MN2's cascode stayed on vc, since on vn it mo
 
 In small signal the attempt does what the hand analysis said. At the g/gate break the loop crosses at
 114 to 119 kHz with 82 to 85 degrees of margin and rings by less than 0.4%, and the kick's tail on VREF is
-1.3 to 1.7 us against 4.4 to 4.5 us (tt, ss and ff, scratch decks of the schematic, 10 ns, run outside the
-sign-off). The kick's response has no long tail left, and the wake-up is set by the start-up alone.
+1.3 to 1.7 us against 4.4 to 4.5 us (tt, ss and ff, scratch decks of the schematic, 10 ns and default
+tolerance, run outside the sign-off and not checked at half the step). The kick's response has no long tail left, and the wake-up is set by the start-up alone.
 
 Today's start-up does not suit it. It lets go while vn is still 100 to 250 mV below its working level, the
 core falls back and the start-up pulls again, two or three times at ff. Its VDD pre-charge of vn then

@@ -226,7 +226,7 @@ A core without the slow mode
 
 The design failure notes describe a candidate core in which vn is driven by a follower, so that vn's charge
 no longer passes through tap x, and a start-up that holds its pull until vn is locked. Its kick's tail is
-1.3 to 1.7 us, and its wake-up at the nine points is 7.2 to 13.4 us for VREF with a peak of 1.07 at most
+1.3 to 1.7 us (scratch decks, not checked at half the step), and its wake-up at the nine points is 7.2 to 13.4 us for VREF with a peak of 1.07 at most
 (bench ``candidate``, schematic, commit c561704). It no longer ends on one exponential, so ``make
 wake-split``'s tail fit refuses it, and the wake bench's settling times are the figures to compare. What
 is left of its wake-up is the release itself, 3 to 5 us after EN, and the recovery from a release 20 to 40%
