@@ -270,7 +270,7 @@ structure the tail stays near 4 us, and the release then has to land within a fe
 point, which the sensitivity of I to vn (about 8% of I for 10 mV at the release) rules out.
 
 Four attempts were made in the same scratch decks and dropped. None of them is in the repository.
-The scratch figures of this entry and of the next were read at a 10 ns step and ngspice's default
+The scratch figures of this entry and of the candidate's entry below were read at a 10 ns step and the default
 tolerance, and none was checked at half the step. The tolerance alone moves a settling time by several
 percent (The wake bench's step), so they rank the variants and are not held against any limit.
 
