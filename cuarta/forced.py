@@ -215,17 +215,31 @@ def devices(netlist, cell):
 # ---- the forced devices ----
 
 def mn2_fingers(found):
-    """NMOS devices with their gate on vn and a diffusion on y."""
-    fingers = [device for device in found if "nfet" in device.model and len(device.nets) == 4
-               and device.nets[1] == GATE and TAP in (device.nets[0], device.nets[2])]
-    if not fingers:
+    """NMOS devices with their gate on vn from y up to MN2's drain, fingers and series devices alike."""
+    def on_gate(device, net):
+        return ("nfet" in device.model and len(device.nets) == 4 and device.nets[1] == GATE
+                and net in (device.nets[0], device.nets[2]))
+
+    level = [device for device in found if on_gate(device, TAP)]
+    if not level:
         raise ValueError(f"no NMOS with its gate on {GATE} and a diffusion on {TAP}")
-    drains = {device.nets[2] if device.nets[0] == TAP else device.nets[0] for device in fingers}
-    if len(drains) != 1 or any(device.nets[3] != GROUND for device in fingers):
-        raise ValueError(f"the devices on {GATE} and {TAP} are not fingers of one transistor: {sorted(drains)}")
-    if len({device.model for device in fingers}) != 1 or len({device.parameter("l") for device in fingers}) != 1:
+    stack, node = [], TAP
+    while True:
+        drains = {device.nets[2] if device.nets[0] == node else device.nets[0] for device in level}
+        if len(drains) != 1 or any(device.nets[3] != GROUND for device in level):
+            raise ValueError(f"the devices on {GATE} and {node} are not fingers of one transistor: {sorted(drains)}")
+        stack += level
+        joint = drains.pop()
+        touching = [device for device in found
+                    if device.model != "c" and device not in stack and joint in device.nets]
+        upper = [device for device in touching if on_gate(device, joint)]
+        # a joint touched by nothing but the next devices on vn is inside a series stack
+        if not upper or len(upper) != len(touching):
+            break
+        level, node = upper, joint
+    if len({device.model for device in stack}) != 1 or len({device.parameter("l") for device in stack}) != 1:
         raise ValueError("the fingers of MN2 differ in model or length")
-    return fingers
+    return stack
 
 
 def width(device):

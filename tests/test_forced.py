@@ -375,3 +375,30 @@ def test_main_with_a_garbled_supply_fails(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert main() == 2
     assert "vref_v" not in capsys.readouterr().out
+
+
+# MN2 as two devices in series, as the core draws it
+
+STACK = ("XMN2A d2 vn n2 VSS sky130_fd_pr__nfet_01v8 w=20 l=7.5 ad=5.8 as=5.8 pd=40.58 ps=40.58\n"
+         "XMN2B n2 vn y VSS sky130_fd_pr__nfet_01v8 w=20 l=7.5 ad=5.8 as=5.8 pd=40.58 ps=40.58")
+
+
+def test_a_series_stack_is_forced_whole():
+    text = SCHEMATIC.replace(MN2_LINE, STACK)
+    forcing = force(read_netlist(text), read_netlist(text))
+    assert [device.path for device in forcing.fingers] == [("xmn2b",), ("xmn2a",)]
+    assert line_of(forcing.text, "xmn2a")[1:5] == ["d2", "forced_vn", "n2", "VSS"]
+    assert line_of(forcing.text, "xmn2b")[1:5] == ["n2", "forced_vn", "y", "VSS"]
+    assert line_of(forcing.text, "xmc2") == line_of(text, "xmc2")
+
+
+def test_a_joint_that_feeds_another_device_ends_the_stack():
+    text = SCHEMATIC.replace(MN2_LINE, STACK + "\nXTAP n2 vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1")
+    forcing = force(read_netlist(text), read_netlist(text))
+    assert [device.path for device in forcing.fingers] == [("xmn2b",)]
+    assert line_of(forcing.text, "xmn2a") == line_of(text, "xmn2a")
+
+
+def test_a_stack_against_a_single_device_schematic_fails():
+    with pytest.raises(ValueError, match="MN2 is .* in the schematic"):
+        forced_text(SCHEMATIC.replace(MN2_LINE, STACK))
