@@ -962,6 +962,9 @@ label_on vc metal2 $xport $lane(vc) 1
 label_on vsk metal2 $xport $lane(vsk) 1
 label_on d1l metal2 $xK [expr {($yK + [ry DH 0]) / 2.0}] 1
 
+# d1h named for the benches' initial conditions, not a port
+label_on d1h metal3 [expr {$tr(d1h) + 1.5}] $yd1h
+
 puts "OUTLINE $W x $H um"
 
 # save into the current folder: this cell and the generated ones.
