@@ -12,7 +12,10 @@ XCL2 VREF 0 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 XCL3 VREF 0 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 XCL4 VREF 0 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 
+* d1h and d1l start near their working point too. Left to the initial solution, vn's follower loop at ff
+* falls into a limit cycle of about 1 V on vn instead of settling.
 .ic v(vp)={vdd-0.85} v(vpc)={vdd-1.05} v(g)={vdd-0.7} v(vn)=0.75 v(vc)=1.1 v(vsk)=0.55 v(VREF)=1.0
+.ic v(xcore.d1h)=0.9 v(d1l)=0.45
 
 .control
 foreach celsius 0 10 20 30 40 50 60 70
