@@ -694,7 +694,7 @@ track_at $tr(d1h) $yd1h
 v2 $tr(d1h4) $yd1h
 track_at $tr(d1h4) $yd1h
 
-# ---- PMOS odds and ends right of the NMOS block: self-cascode PS, MG, PPC, DC ----
+# ---- PMOS odds and ends right of the NMOS block: self-cascode PS, MG, PPC, XDC ----
 
 set ym1 [expr {$ybot + 9.0}]
 set ytm [expr {$ym1 - max($mir_w, $scb_w / 4.0, $mg_w) / 2.0 - 0.32 - 0.9}]
@@ -757,7 +757,7 @@ v2 $xvpc $yg
 m3v $xvpc $yg $lane(vpc)
 v2 $xvpc $lane(vpc)
 
-# DC: source to d1h's riser, drain to the VSS ring, gate down to vc's lane
+# XDC: source to d1h's riser, drain to the VSS ring, gate down to vc's lane
 set xdr [expr {[sx DC 0] - 0.6}]
 m1h [sx DC 0] $xdr $ym0
 v1 $xdr $ym0
@@ -781,11 +781,11 @@ foreach {x y} [list $PAL [expr {$ym1 - 1.0}] $MGL [expr {$ym1 - 1.0}] \
 
 v1 [expr {$MGR + 0.2}] $ytm
 
-# ---- the follower on vn above them: NL and DH, LV, MF in a well of its own on vn ----
+# ---- vn's follower above them: XNL, XDH and XLV, then XMF in a well of its own on vn ----
 
 set xK [expr {$tap3 + 1.5 + [half $nl_l]}]     ;# d1l's riser
 set yK [expr {[cr PSA 1] + 2.5}]
-mos_array NLF $NF $nl_w $nl_l 1 1 $xK $yK
+mos_array NLF $NF $nl_w $nl_l 1 1 $xK $yK     ;# XNL (NL is NCL's array)
 set yk1 [expr {[cr NLF 1] + 1.0}]
 mos_array DH $NF $dh_w $dh_l 1 1 [expr {$xK - 2.5}] [expr {$yk1 + [row_pitch $NF $dh_w] / 2.0}]
 mos_array LV $NL $lv_w $lv_l 1 1 [expr {$xK + 2.5}] [expr {$yk1 + [row_pitch $NL $lv_w] / 2.0}]
@@ -793,7 +793,7 @@ set mfw [expr {$mf_w / 4.0}]
 set yk2 [expr {[cr LV 1] + 1.8}]
 mos_array MF $PF $mfw $mf_l 4 1 [expr {$xK - 4.5}] [expr {$yk2 + [row_pitch $PF $mfw] / 2.0}]
 
-# NL: source to the substrate strip, drain to d1l, gate over to vsk's track; a tap beside its drain
+# XNL: source to the substrate strip, drain to d1l, gate over to vsk's track; a tap beside its drain
 m1h [sx NLF 0] [expr {$tap3 - 0.1}] $yK
 tap_v psub [expr {[sx NLF 1] + 0.75}] [cr NLF 0] [cr NLF 1]
 square viali $tap3 $yK 0.17
@@ -806,7 +806,7 @@ m3h $tr(vsk6) $xK $y
 v2 $tr(vsk6) $y
 track_at $tr(vsk6) $y
 
-# DH: drain and gate to d1l, source to vn's track
+# XDH: drain and gate to d1l, source to vn's track
 set y [ry DH 0]
 m1h [sx DH 1] $xK $y
 v1 $xK $y
@@ -816,7 +816,7 @@ m1h $tr(vn6) [sx DH 0] $y
 v1 $tr(vn6) $y
 track_at $tr(vn6) $y
 
-# LV: source to d1l, drain up to the VDD ring, gate over to d1h's riser
+# XLV: source to d1l, drain up to the VDD ring, gate over to d1h's riser
 set y [ry LV 0]
 m1h [sx LV 0] $xK $y
 v1 $xK $y
@@ -829,7 +829,7 @@ v1 [fx LV 0] $y
 v2 [fx LV 0] $y
 m3h [fx LV 0] $xdr $y
 
-# MF: sources (even strips) and its well to vn, drains (odd) up to the VSS ring, gates to d1l
+# XMF: sources (even strips) and its well to vn, drains (odd) up to the VSS ring, gates to d1l
 set ymf [ry MF 0]
 set xnt [expr {[sx MF 0] - 0.9}]
 tap_v nsub $xnt [expr {[cr MF 0] - 0.1}] [expr {[cr MF 1] + 0.1}]
