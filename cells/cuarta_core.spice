@@ -115,7 +115,9 @@ XMN2B n2 vn y VSS sky130_fd_pr__nfet_01v8 w=8.7 l=17.3 ad=2.52 as=2.52 pd=18 ps=
 
 * compensation: g is the loop's one high-impedance node, so its capacitor sets the crossover
 * Its other plate is VDD, so that g and the gain device's source move together with supply ripple.
-XCC g VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* With 0.65 pF or less the core alone, started away from its working point at ff, fell into a limit cycle
+* of about 1 V on vn (MN2's gate charge kicks g through MC2), so it stays at 1 pF.
+XCC g VDD sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * gain stage: g up turns MG down, the NMOS mirror takes less from MPD and vp rises
 XMG gm gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
