@@ -783,7 +783,11 @@ v1 [expr {$MGR + 0.2}] $ytm
 
 # ---- vn's follower above them: XNL, XDH and XLV, then XMF in a well of its own on vn ----
 
-set xK [expr {$tap3 + 1.5 + [half $nl_l]}]     ;# d1l's riser
+# XMF's well 1.1 um clear of the substrate strip at tap3, whatever XNL's length;
+# d1l's riser at XNL's centre and right of XMF
+set mf_pitch [expr {$mf_l + 0.29}]
+set xMF [expr {$tap3 + 2.6 + 2.0 * $mf_pitch}]
+set xK [expr {max($tap3 + 1.5 + [half $nl_l], $xMF + 2.0 * $mf_pitch + 1.9)}]
 set yK [expr {[cr PSA 1] + 2.5}]
 mos_array NLF $NF $nl_w $nl_l 1 1 $xK $yK     ;# XNL (NL is NCL's array)
 set yk1 [expr {[cr NLF 1] + 1.0}]
@@ -791,7 +795,7 @@ mos_array DH $NF $dh_w $dh_l 1 1 [expr {$xK - 2.5}] [expr {$yk1 + [row_pitch $NF
 mos_array LV $NL $lv_w $lv_l 1 1 [expr {$xK + 2.5}] [expr {$yk1 + [row_pitch $NL $lv_w] / 2.0}]
 set mfw [expr {$mf_w / 4.0}]
 set yk2 [expr {[cr LV 1] + 1.8}]
-mos_array MF $PF $mfw $mf_l 4 1 [expr {$xK - 4.5}] [expr {$yk2 + [row_pitch $PF $mfw] / 2.0}]
+mos_array MF $PF $mfw $mf_l 4 1 $xMF [expr {$yk2 + [row_pitch $PF $mfw] / 2.0}]
 
 # XNL: source to the substrate strip, drain to d1l, gate over to vsk's track; a tap beside its drain
 m1h [sx NLF 0] [expr {$tap3 - 0.1}] $yK
