@@ -426,8 +426,8 @@ The other benches that read a settling were checked the same way, each against t
 
 The forced bench, which reads VREF after its start-up cases with a 100 ns step, was not checked.
 
-A core without the slow mode, with a start-up of its own (candidate, not built)
--------------------------------------------------------------------------------
+A core without the slow mode, with a start-up of its own (the follower's first cut)
+-----------------------------------------------------------------------------------
 
 The fifth attempt takes vn's charging current off tap x. MN1 is no longer a diode. The x copy feeds MN1's
 drain d1h, and d1h drives a PMOS follower MF (W 16 L 1 lvt, body on its source) whose source is vn, with
@@ -457,8 +457,8 @@ and coupled x to vn), freeing g at the first lock (re-arms, 23 us), a stiffer re
 to 1.61) and a release current from VEB over a poly resistor (its power-down leak biased the core, and
 once mended it overshot at ss).
 
-Both candidate blocks are kept as design-time netlists in ``benches/blocks/candidate/``, and the bench
-``candidate`` runs the wake deck on them with the wake bench's settings (``signoff sim signoff/cuarta.toml
+Both candidate blocks were kept as design-time netlists in ``benches/blocks/candidate/`` until the follower
+was built (they are in commit 79fd111), and the bench ``candidate`` ran the wake deck on them with the wake bench's settings (``signoff sim signoff/cuarta.toml
 candidate --corner tt,ss,ff --at vdd=1.62,1.8,1.95``, commit c561704, schematic, 100 ns and reltol
 1e-5). Halving the step to 50 ns moved no figure by more than 1.1%.
 
@@ -500,3 +500,47 @@ off, 193, 730 and 99.5 ppm/C at tt, ss and ff against 75. VREF falls with temper
 ss from 1.002 V at 0 C to 0.953 V at 70 C), so the new MN1 to MN3 have moved G and the curvature, and
 at ss and 0 C MN1 sits near the edge of saturation. R4 and R3 would have to be solved again for this
 core before anything else.
+
+The follower built: matched drains, a level shift and 1 pF at g
+---------------------------------------------------------------
+
+The first cut's TC came from MN1's drain. d1h sat one VSG of MF below vn, so MN1's upper device kept 0.19 V
+at tt and 0.09 V at ss and 0 C (its VDSAT is 0.08 to 0.1 V), while MN2 kept 0.27 V under its cascode on vc.
+x - y then moved with temperature, and at 4% of I per mV it moved I by -1.3% from 0 to 70 C at tt where the
+old core held +0.15%. A sweep of the macro at 0 and 70 C (scratch decks, schematic, 1.8 V, 40 us each)
+separated the two parts. Widening MF to W 128 raised MN1's drain by about 70 mV and cut VREF's fall at ss
+from 49.7 to 10.6 mV, so the headroom was the ss part. The tt part stayed (8 mV), because the two drains
+still differed.
+
+MN1 therefore gets a cascode on vc like MN2's (XMC1), so both drains sit at the same level, and d1h, now
+the cascode's drain near vn, reaches MF's gate through an lvt NMOS follower XLV biased at I/4 (d1l).
+With this a sweep at 0, 35 and 70 C (scratch decks, schematic, each corner at its own supply) gives
+17.6, 35.5 and 24.2 ppm/C at tt, ss and ff.
+
+Two other ways were tried first and dropped.
+
+- A native NMOS follower (nfet_03v3_nvt W 10 L 0.6) from d1h onto vn, with MN1 cascoded and a poly sink of
+  0.8 Mohm on vn, has the headroom and the TC (12, 25 and 27 ppm/C on the same sweep). But with vn sourced from VDD the
+  core has a second way to run. At ff and 1.95 V, with a weaker sink (1.2 Mohm) or with the follower's
+  supply limited to a copy of I, the wake-up ended in a relaxation with vn near VDD and VREF at 1.6 to
+  1.7 V. The follower loop alone (main loop frozen by a large capacitor at g) had 43 to 54 degrees of margin
+  with 0.5 pF on d1h and 25 to 38 degrees with 0.29 pF.
+- A supply-independent pull for the start-up, its L 12 chains replaced by one L 2 to 8 device whose gate is
+  clamped by two NMOS diodes, made the pull so strong that the start-up let go 1.1 to 2.3 us after EN and
+  VREF peaked at 1.4 to 1.9 times its final value.
+
+The built core first kept the first cut's 0.5 pF at g, and the core alone then had a limit cycle at ff. The
+core's TC bench, which starts the core alone from initial conditions near its working point, never settled
+there: vn swung between 0.44 and 1.4 V with a period of 2.75 us and VREF sat near 1.65 V. When vn falls
+fast through MF, MN2's gate charge pulls d2 and, through MC2, g down. The core current then surges, the x copy
+drives d1h to the rail, and vn is held high until MN1 has discharged d1h again. On the same bench (ff, 70 C,
+schematic) the cycle stays at 0.5 and 0.65 pF at g and is gone at 0.8 and 1 pF. MN1's cascode is needed for
+it. Without XMC1 the core settles from the same start, at the cost of the TC (55.7, 68.4 and 21.7 ppm/C on
+the same sweep).
+Taking the PMOS follower back to its first cut also removes it. The gain node keeps 1 pF (XCC 22.4 um, as in
+the old core), a margin of 1.5 over the last value that cycled. That halves the crossover to about 73 kHz,
+and the kick's tail is 2.5 to 3.2 us (scratch deck, 10 ns and default tolerance, not checked at half the
+step), against 1.5 us aimed at and 4.7 to 4.9 us on the old core.
+
+The start-up is the first cut's, with its ports renamed (d1l for d1h). The figures of the built macro are in
+the README and the datasheet.

@@ -32,8 +32,8 @@ VPL vpl 0 PWL(0 {vdd} 20u {vdd} 1020u {vdd-1.05} 2020u {vdd})
 VPCL vpcl 0 {vdd*(part==2)-1.05*(part==2)}
 VGL gl 0 {(vdd-0.71)*(part==2)}
 VNL vnl 0 {0.75*(part==2)}
-* d1l one follower VSG below vn, where the lock detector sees vn locked
-VDL d1ll 0 {0.3*(part==2)}
+* d1l well below vn, where the lock detector sees vn locked at every corner
+VDL d1ll 0 {0.1*(part==2)}
 XLV vddl 0 enl vpl vpcl gl vnl d1ll cuarta_startup
 XUL1 meter_l vpl vddl_meter cuarta_core_selfcascode
 XUL2 meter_l vpl vddl_meter cuarta_core_selfcascode
