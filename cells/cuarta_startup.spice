@@ -1,4 +1,4 @@
-* cuarta_startup: level-sensitive start-up on the core's mirror line, which holds its pull until vn is locked
+* cuarta_startup: level-sensitive start-up on the core's mirror line
 
 * res_high_po unit segment, W 0.35 um L 100 um (about 101 kohm)
 .subckt cuarta_startup_segment a b vss
@@ -33,7 +33,7 @@ XA2 m g m0 s sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XB d g m s sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
-.subckt cuarta_startup VDD VSS en vp vpc g vn d1l
+.subckt cuarta_startup VDD VSS en vp vpc vpf g vn
 
 * local enable inverse
 XIEP enable_b en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -94,36 +94,16 @@ XMGD2 gm1 pullbuf gm2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd
 XMGD3 gm2 pullbuf gmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMGEN gmid en VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* tap copies' filter shorted while the pull is on
+XSFP vpf pull_b vp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFN vpf pull vp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-
-* vn boost until the first lock, fed from the 2I copy XBA
-XVB1 vb1 pull_b bm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XVB2 vn lkn vb1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* lock detector: while the pull is on, a slice of the follower MF (same gate and source) carries a
-* fifth of MF's current once vn is locked and nothing while vn slews up
-* lkb latches low at the first lock and ends the vn boost; lkh stays high until MF carries more than
-* about 60% of its share, that is until d1l has stopped rising, and holds the pull until then
-XLR ld d1l vn vn sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLS ld pull lk VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLD lk lk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLM lkb lk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLP lpg vp VDD cuarta_startup_sixteenth
-XLPG lkb lkn lpg VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLRS lkb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLRD lkb pull_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLIP lkn lkb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLIN lkn lkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLM2 lkh lk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLH1 lkh vp VDD cuarta_startup_sixteenth
-XLH2 lkh vp VDD cuarta_startup_sixteenth
-XLHS lkh en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* the boost's source, a 2I copy of vp
-XBA bm vp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* the pull holds until vn is locked
-XHL1 sense pull hl VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHL2 hl lkh VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* vn: the tap gates take microseconds to charge from the x copy alone, so a limited current
+* brings them up while the pull is on
+XVNE vne enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XVN1 vn1 pull_b vne VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XVN2 vn2 pull_b vn1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XVN3 vn pull_b vn2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire loads
 CWG gate VSS 5f
@@ -133,6 +113,4 @@ CWB pullbuf VSS 10f
 CWD degen VSS 5f
 CWH hyst VSS 10f
 CWR grep VSS 5f
-CWL lkb VSS 5f
-CWLH lkh VSS 5f
 .ends

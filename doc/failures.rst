@@ -501,8 +501,13 @@ ss from 1.002 V at 0 C to 0.953 V at 70 C), so the new MN1 to MN3 have moved G a
 at ss and 0 C MN1 sits near the edge of saturation. R4 and R3 would have to be solved again for this
 core before anything else.
 
-The follower built: matched drains, a level shift and 1 pF at g
----------------------------------------------------------------
+The follower built and taken out again: matched drains, a level shift and 1 pF at g
+-----------------------------------------------------------------------------------
+
+The sixth attempt builds the first cut into the macro. It is commit 91ce6e0, with its core redrawn (DRC and
+LVS clean, core_vref_tc 2.7, 12.1 and 44.8 ppm/C at tt, ss and ff on the extracted core), and it failed
+five locked rows, so the macro went back to the old core and start-up. What follows is why it was built
+this way and what the sign-off run found.
 
 The first cut's TC came from MN1's drain. d1h sat one VSG of MF below vn, so MN1's upper device kept 0.19 V
 at tt and 0.09 V at ss and 0 C (its VDSAT is 0.08 to 0.1 V), while MN2 kept 0.27 V under its cascode on vc.
@@ -542,5 +547,73 @@ the old core), a margin of 1.5 over the last value that cycled. That halves the 
 and the kick's tail is 2.5 to 3.2 us (scratch deck, 10 ns and default tolerance, not checked at half the
 step), against 1.5 us aimed at and 4.7 to 4.9 us on the old core.
 
-The start-up is the first cut's, with its ports renamed (d1l for d1h). The figures of the built macro are in
-the README and the datasheet.
+The start-up is the first cut's, with its ports renamed (d1l for d1h). On the bench of its levels
+(``benches/blocks/startup_block.sp``, schematic, by hand) the working current, the PNP-off tops, the
+release and the re-arm levels came out within 0.01 uA of the old core's at tt and ff, and every start case
+under the review mismatch ended at VREF 0.933 V at tt and 0.934 V at ss.
+
+The whole sign-off run (``signoff run signoff/cuarta.toml`` at commit 91ce6e0, extracted core, 8 cores,
+31 minutes) met the wake rows at the nominal points and the re-wake row for the first time, and failed
+others that the old core meets.
+
+.. list-table:: The built follower core against the old one, worst figure of each row that moved
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Follower core
+     - Old core
+   * - EN to VREF within 1%, every corner and supply
+     - 20 us
+     - 17.4 us (ss, 1.62 V)
+     - 19.5 us
+   * - the same, 20 samples at ss
+     - 20 us
+     - 21.1 us (1.62 V, sample 4), 2 of 120 over
+     - 21.8 us
+   * - Wake-up after EN was low for 0.3 to 10 us
+     - 20 us
+     - 19.4 us, met
+     - 21.0 us
+   * - VREF's peak during the wake-up
+     - 1.10
+     - 1.15 (ss, 1.95 V)
+     - 1.65
+   * - Kick's tail on VREF (stab, slow_tau_us)
+     - 1.5 us (target)
+     - 2.7 to 3.4 us
+     - 4.7 to 4.9 us
+   * - VREF TC, 0 to 70 C
+     - 75 ppm/C
+     - no figure at ss
+     - 45.6 ppm/C
+   * - the same, 20 samples at tt
+     - 75 ppm/C
+     - 1505 ppm/C (sample 3), 2 of 20 over
+     - 63.2 ppm/C
+   * - VREF rejection at 1 kHz, 1.62 V
+     - 40 dB
+     - 23.7 dB (ff)
+     - 43.7 dB
+   * - IREF spread at code 16, sigma over mean
+     - 2.5%
+     - 3.0%
+     - 2.43%
+   * - VREF spread, sigma over mean
+     - 2.5%
+     - 2.96%
+     - 2.33%
+   * - Active supply current
+     - 24 uA (20 aimed at)
+     - 20.9 uA
+     - 19.0 uA
+
+The TC failures are wake-ups that had not ended when the vtc bench read VREF. At ss the bench read 0.909,
+0.881 and 0.790 V at 20, 30 and 50 C against 0.931 V at the other temperatures, and at tt sample 3 it read
+1.029 V at 0 C. The settled points lie within 1 mV of each other. So the start-up with its lock detector
+sometimes lets go far from the working point, or pulls again, and the recovery takes longer than the
+bench's window, which the wake bench's 20 samples at ss show too (two runs past 20 us). The PSRR at ff and the
+larger spread were not analysed further. The supply reaches d1l through XLV's drain and MF's source on vn,
+and MN1 and MN2 are now series pairs in moderate inversion, so both are candidates. What the next attempt
+needs is a start-up whose release does not depend on the lock detector's timing, and a look at the
+follower's supply path.

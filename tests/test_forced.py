@@ -69,7 +69,7 @@ def test_sources_go_inside_the_core():
 def test_the_project_schematic_against_itself():
     text = (ROOT / "cells/cuarta_core.spice").read_text()
     forcing = force(read_netlist(text), read_netlist(text))
-    assert [device.path for device in forcing.fingers] == [("xmn2b",), ("xmn2a",)]
+    assert [device.path for device in forcing.fingers] == [("xmn2",)]
     assert len(forcing.string) == 21
     assert forcing.string[-1].path[0] == "xr3b3"
     assert line_of(forcing.text, "eforced_r3")[3:] == ["b6", "forced_r3", "0.042"]

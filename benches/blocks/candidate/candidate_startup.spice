@@ -1,0 +1,138 @@
+* candidate_startup: the start-up for candidate_core, which holds its pull until vn is locked (design-time)
+
+* res_high_po unit segment, W 0.35 um L 100 um (about 101 kohm)
+.subckt candidate_startup_segment a b vss
+XR a b vss sky130_fd_pr__res_high_po w=0.35 l=100
+.ends
+
+.subckt candidate_startup_string4 a b vss
+X1 a n1 vss candidate_startup_segment
+X2 n1 n2 vss candidate_startup_segment
+X3 n2 n3 vss candidate_startup_segment
+X4 n3 b vss candidate_startup_segment
+.ends
+
+.subckt candidate_startup_string16 a b vss
+X1 a n1 vss candidate_startup_string4
+X2 n1 n2 vss candidate_startup_string4
+X3 n2 n3 vss candidate_startup_string4
+X4 n3 b vss candidate_startup_string4
+.ends
+
+* copy of the core's PMOS unit (cuarta_core_selfcascode, W 4 L 16 under W 16 L 2) at half its W/L, carries I/4
+* When the unit changes, both copies must follow it.
+.subckt candidate_startup_quarter d g s
+XA m g s s sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB d g m s sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends
+
+* the same at an eighth, carries I/16 (only its log enters the threshold, so W 1 is fine)
+.subckt candidate_startup_sixteenth d g s
+XA1 m0 g s s sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA2 m g m0 s sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB d g m s sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+.subckt candidate_startup VDD VSS en vp vpc g vn d1h
+
+* local enable inverse
+XIEP enable_b en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIEN enable_b en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* reference branch: gate sits one VGS above the emitter of a pnp at I/16
+XP1 gate vp VDD candidate_startup_sixteenth
+XM1 gate gate emitter VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQS VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* threshold branch: M2 at M1's current density, so sense rises once I*RS/4 passes VEB
+* I/4 into about 2.6 Mohm, with M2 at L 1, keeps the comparison close behind vp. With I/8 into
+* 5.4 Mohm and M2 at L 2 it lagged by about 0.5 us and let I reach 2 uA before the pull let go.
+XP2A sensem vp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2C sense vpc sensem VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 sense gate degen VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRS1 degen rs1 VSS candidate_startup_string16
+XRS2 rs1 rs2 VSS candidate_startup_string4
+XRS3 rs2 rs3 VSS candidate_startup_string4
+XRS4 rs3 rs4 VSS candidate_startup_segment
+XRS5 rs4 hyst VSS candidate_startup_segment
+
+* hysteresis: RH (two segments) is shorted while the pull is on, so the re-arm level sits about 10%
+* below the release level
+XRH1 hyst rh1 VSS candidate_startup_segment
+XRH2 rh1 VSS VSS candidate_startup_segment
+XMH hyst pull VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* sense is held low in power-down, so the cell pulls as soon as en rises
+XMSD sense enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* decision inverter, long L to bound its crowbar current near the trip
+XIDP pull sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIDN pull sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* pull-down on vpc, three L 12 in series limit it to about 1.6 uA (1.1 at ss, 2 at ff)
+* The sense copy is cascoded on vpc, so the cell releases only once the core's cascodes conduct.
+* Pulling vpc low while engaged turns them on within a microsecond of EN.
+XMPD1 vpc pullbuf pm1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPD2 pm1 pullbuf pm2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPD3 pm2 pullbuf mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMEN mid en VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gain node: while the pull is on, g is tied to a replica of the core's MG carrying the pull's
+* current, so g leaves power-down (at VDD) for its working level and the loop starts from there
+XMGR grep grep VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSGN g pull grep VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSGP g pull_b grep VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIPP pull_b pull VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIPN pull_b pull VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pullbuf drives the gates of both L 12 chains (30 um2), which the long-L decision inverter alone
+* brought down in about a microsecond; with the buffer the release edge is crisp and the core's state at
+* release varies less from one supply to the next
+XIBP pullbuf pull_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIBN pullbuf pull_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMGD1 grep pullbuf gm1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMGD2 gm1 pullbuf gm2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMGD3 gm2 pullbuf gmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMGEN gmid en VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+
+
+* vn boost until the first lock, fed from the 2I copy XBA
+XVB1 vb1 pull_b bm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVB2 vn lkn vb1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* lock detector: while the pull is on, a slice of the follower MF (same gate and source) carries a
+* fifth of MF's current once vn is locked and nothing while vn slews up
+* lkb latches low at the first lock and ends the vn boost; lkh stays high until MF carries more than
+* about 60% of its share, that is until d1h has stopped rising, and holds the pull until then
+XLR ld d1h vn vn sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLS ld pull lk VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLD lk lk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLM lkb lk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLP lpg vp VDD candidate_startup_sixteenth
+XLPG lkb lkn lpg VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLRS lkb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLRD lkb pull_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLIP lkn lkb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLIN lkn lkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLM2 lkh lk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLH1 lkh vp VDD candidate_startup_sixteenth
+XLH2 lkh vp VDD candidate_startup_sixteenth
+XLHS lkh en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the boost's source, a 2I copy of vp
+XBA bm vp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* the pull holds until vn is locked
+XHL1 sense pull hl VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHL2 hl lkh VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* estimated wire loads
+CWG gate VSS 5f
+CWS sense VSS 5f
+CWP pull VSS 5f
+CWB pullbuf VSS 10f
+CWD degen VSS 5f
+CWH hyst VSS 10f
+CWR grep VSS 5f
+CWL lkb VSS 5f
+CWLH lkh VSS 5f
+.ends
