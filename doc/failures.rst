@@ -549,8 +549,9 @@ step), against 1.5 us aimed at and 4.7 to 4.9 us on the old core.
 
 The start-up is the first cut's, with its ports renamed (d1l for d1h). On the bench of its levels
 (``benches/blocks/startup_block.sp``, schematic, by hand) the working current, the PNP-off tops, the
-release and the re-arm levels came out within 0.01 uA of the old core's at tt and ff, and every start case
-under the review mismatch ended at VREF 0.933 V at tt and 0.934 V at ss.
+release and the re-arm levels came out within 0.01 uA of the old core's at tt and ff (at ss the release
+was 0.84 uA against 0.81), and every start case under the review mismatch ended at VREF 0.933, 0.934 and
+0.935 V at tt, ss and ff.
 
 The whole sign-off run (``signoff run signoff/cuarta.toml`` at commit 91ce6e0, extracted core, 8 cores,
 31 minutes) met the wake rows at the nominal points and the re-wake row for the first time, and failed
