@@ -355,7 +355,9 @@ The crossing ff, 70 C, 1.62 V with high resistors and capacitors is not a sign-o
 wake-up took 24.1 us in the crossings record, which was read with the wake bench's old 50 ns step and was
 not run again. It is listed as open in ``signoff/pending``. The 5 us stretch is met at no corner and supply.
 The design failure notes describe a candidate core and start-up that remove the slow mode and wake in 7.2
-to 13.4 us without overshoot (schematic), but whose VREF TC is far off, so it is not part of the macro.
+to 13.4 us without overshoot (schematic), but whose VREF TC is far off, and a version of it built into the
+macro with its core redrawn, which failed VREF's TC, PSRR and the spread rows in its sign-off run, so neither
+is part of the macro.
 
 Curves
 ------

@@ -231,4 +231,7 @@ no longer passes through tap x, and a start-up that holds its pull until vn is l
 wake-split``'s tail fit refuses it, and the wake bench's settling times are the figures to compare. What
 is left of its wake-up is the release itself, 3 to 5 us after EN, and the recovery from a release 20 to 40%
 below the working current at 1.62 V.
-Its VREF TC is 99 to 730 ppm/C (design failure notes), so its resistor ratios must be solved again first.
+Its VREF TC is 99 to 730 ppm/C, from MN1's drain near triode rather than from the resistor ratios. A
+version with MN1's drain matched to MN2's was built into the macro and run through the whole sign-off (commit
+91ce6e0). Its kick's tail is 2.7 to 3.4 us (stab's ``slow_tau_us``), since its gain node needs 1 pF to stay
+out of a limit cycle, and it failed other rows (design failure notes).
