@@ -104,7 +104,7 @@ from its working point varies with supply, corner and sample. At 1.8 and 1.95 V 
 over-drives the core, and VREF peaks at up to 1.65 times its final value. The wake-up's target of 12 us
 and the slow mode's of 1.5 us are therefore missed by a wide margin, and the 5 us stretch is met at no
 point. `doc/wake.rst` splits each wake-up into its parts, and `doc/failures.rst`
-gives the hand analysis of the slow mode and five attempts on it. The last of them, a core whose vn is
+gives the hand analysis of the slow mode and six attempts on it. The fifth, a core whose vn is
 driven by a follower, with a start-up that holds its pull until vn is locked, wakes in 7.2 to 13.4 us with
 peaks of 1.07 at most at the nine corner and supply points (schematic, bench `candidate`). Its VREF TC was
 99 to 730 ppm/C, because MN1's drain sat too close to triode. A sixth attempt gave MN1 a cascode like MN2's and
