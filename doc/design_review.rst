@@ -152,8 +152,9 @@ and its wake-up added W1 to W11. Where a covering row is still open, ``signoff/p
      - The wake-up fails on mismatch. At ss and 1.8 V, 6 of 20 samples took 20 us or more.
      - high
      - The wake-up's mismatch rows run 20 samples at ss and every supply. The core that removes the slow mode
-       is not built yet. Five attempts, the last of which removes the slow mode in small signal, are in
-       ``doc/failures.rst`` (The slow mode, by hand and in four attempts, and the entries after it).
+       is not in the macro. Six attempts are in ``doc/failures.rst`` (The slow mode, by hand and in four
+       attempts, and the entries after it). The fifth removes the slow mode in small signal, and the sixth,
+       built and run through the sign-off, read 21.1 us here but failed other rows.
      - wake_vref_mismatch, wake_iref_mismatch (open in ``signoff/pending``)
    * - W3
      - The release over-drives the core. At ss and 1.95 V VREF peaked at 1.65 times its final value and
