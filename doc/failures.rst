@@ -613,8 +613,12 @@ The TC failures are wake-ups that had not ended when the vtc bench read VREF. At
 0.881 and 0.790 V at 20, 30 and 50 C against 0.931 V at the other temperatures, and at tt sample 3 it read
 1.029 V at 0 C. The settled points lie within 1 mV of each other. So the start-up with its lock detector
 sometimes lets go far from the working point, or pulls again, and the recovery takes longer than the
-bench's window, which the wake bench's 20 samples at ss show too (two runs past 20 us). The PSRR at ff and the
-larger spread were not analysed further. The supply reaches d1l through XLV's drain and MF's source on vn,
-and MN1 and MN2 are now series pairs in moderate inversion, so both are candidates. What the next attempt
-needs is a start-up whose release does not depend on the lock detector's timing, and a look at the
-follower's supply path.
+bench's window, which the wake bench's 20 samples at ss show too (two runs past 20 us). The larger spread was not
+analysed further. MN1 and MN2 are now series pairs in moderate inversion, and that is where to look first.
+The PSRR had a first look on the schematic (``signoff sim signoff/cuarta.toml psrr --corner ff --at
+vdd=1.62 --schematic`` on commit 91ce6e0 and on copies edited for the test). It reads 27.3 dB there. It stays
+at 27.4 dB with XLV's drain on a quiet source instead of VDD, and at 27.3 dB without XDC. With XCC's other
+plate on VSS instead of VDD it falls to 22.5 dB. So the ripple does not enter through the follower's supply.
+A candidate not yet tested is the x copy. It now feeds d1h, a node held to ground, while the y copy feeds g,
+which follows VDD. What the next attempt needs is a start-up whose release does not depend on the lock
+detector's timing, and the path by which the ripple reaches VREF.
