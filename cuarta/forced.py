@@ -215,7 +215,7 @@ def devices(netlist, cell):
 # ---- the forced devices ----
 
 def mn2_fingers(found):
-    """NMOS devices with their gate on vn from y up to MN2's drain, fingers and series devices alike."""
+    """NMOS devices with their gate on vn from y up to MN2's drain, one list of fingers a series level."""
     def on_gate(device, net):
         return ("nfet" in device.model and len(device.nets) == 4 and device.nets[1] == GATE
                 and net in (device.nets[0], device.nets[2]))
@@ -223,23 +223,24 @@ def mn2_fingers(found):
     level = [device for device in found if on_gate(device, TAP)]
     if not level:
         raise ValueError(f"no NMOS with its gate on {GATE} and a diffusion on {TAP}")
-    stack, node = [], TAP
+    levels, node = [], TAP
     while True:
         drains = {device.nets[2] if device.nets[0] == node else device.nets[0] for device in level}
         if len(drains) != 1 or any(device.nets[3] != GROUND for device in level):
             raise ValueError(f"the devices on {GATE} and {node} are not fingers of one transistor: {sorted(drains)}")
-        stack += level
+        levels.append(level)
         joint = drains.pop()
         touching = [device for device in found
-                    if device.model != "c" and device not in stack and joint in device.nets]
+                    if device.model != "c" and device not in level and joint in device.nets]
         upper = [device for device in touching if on_gate(device, joint)]
         # a joint touched by nothing but the next devices on vn is inside a series stack
         if not upper or len(upper) != len(touching):
             break
         level, node = upper, joint
+    stack = [device for level in levels for device in level]
     if len({device.model for device in stack}) != 1 or len({device.parameter("l") for device in stack}) != 1:
         raise ValueError("the fingers of MN2 differ in model or length")
-    return stack
+    return levels
 
 
 def width(device):
@@ -247,8 +248,10 @@ def width(device):
     return device.parameter("w") * multiplier
 
 
-def describe_fingers(fingers):
-    return fingers[0].model, fingers[0].parameter("l"), round(sum(map(width, fingers)), 6)
+def describe_fingers(levels):
+    """Model, length and the width of each series level, so that a stack never matches one wider device."""
+    first = levels[0][0]
+    return first.model, first.parameter("l"), tuple(round(sum(map(width, level)), 6) for level in levels)
 
 
 def resistor_string(found, start=TAP, end=GROUND):
@@ -310,11 +313,12 @@ class Forcing:
 def force(netlist, reference):
     """A copy of the netlist with the review's mismatch on the core, checked against the schematic's devices."""
     found = devices(netlist, CORE)
-    fingers = mn2_fingers(found)
+    levels = mn2_fingers(found)
+    fingers = [device for level in levels for device in level]
     string = resistor_string(found)
     expected = devices(reference, CORE)
-    if describe_fingers(fingers) != describe_fingers(mn2_fingers(expected)):
-        raise ValueError(f"MN2 is {describe_fingers(fingers)} here and "
+    if describe_fingers(levels) != describe_fingers(mn2_fingers(expected)):
+        raise ValueError(f"MN2 is {describe_fingers(levels)} here and "
                          f"{describe_fingers(mn2_fingers(expected))} in the schematic")
     if describe_string(string) != describe_string(resistor_string(expected)):
         raise ValueError(f"y's R3 is {len(string)} segments of {string[0].model} here, against "

@@ -402,3 +402,9 @@ def test_a_joint_that_feeds_another_device_ends_the_stack():
 def test_a_stack_against_a_single_device_schematic_fails():
     with pytest.raises(ValueError, match="MN2 is .* in the schematic"):
         forced_text(SCHEMATIC.replace(MN2_LINE, STACK))
+
+
+def test_a_stack_against_one_device_of_its_summed_width_fails():
+    halves = STACK.replace("w=20", "w=10")
+    with pytest.raises(ValueError, match="MN2 is .* in the schematic"):
+        forced_text(SCHEMATIC.replace(MN2_LINE, halves))
