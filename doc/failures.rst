@@ -554,7 +554,7 @@ was 0.84 uA against 0.81), and every start case under the review mismatch ended 
 0.935 V at tt, ss and ff.
 
 The whole sign-off run (``signoff run signoff/cuarta.toml`` at commit 91ce6e0, extracted core, 8 cores,
-31 minutes) met the wake rows at the nominal points and the re-wake row for the first time, and failed
+31 minutes, wake benches at 100 ns and reltol 1e-5, not checked at half the step on this core) met the wake rows at the nominal points and the re-wake row for the first time, and failed
 others that the old core meets.
 
 .. list-table:: The built follower core against the old one, worst figure of each row that moved

@@ -109,7 +109,7 @@ driven by a follower, with a start-up that holds its pull until vn is locked, wa
 peaks of 1.07 at most at the nine corner and supply points (schematic, bench `candidate`). Its VREF TC was
 99 to 730 ppm/C, because MN1's drain sat too close to triode. A sixth attempt gave MN1 a cascode like MN2's and
 reached MF through a level shift, and was built into the macro with the core redrawn (commit 91ce6e0). Its
-whole sign-off run woke within 17.4 us at every corner and supply, peaked at 1.15 and met the re-wake row, but
+whole sign-off run (extracted core, not checked at half the step) woke within 17.4 us at every corner and supply, peaked at 1.15 and met the re-wake row, but
 failed VREF's TC (wake-ups still running when the bench read VREF), PSRR at ff (23.7 dB) and both spread
 rows (3.0%), so the macro keeps the old core. The design failure notes give both attempts. The IREF spread passes its 20-sample row by
 less than its own sampling noise, since 100 samples give 2.54% (`make spread` at commit 254c877, extracted
