@@ -154,7 +154,8 @@ and its wake-up added W1 to W11. Where a covering row is still open, ``signoff/p
      - The wake-up's mismatch rows run 20 samples at ss and every supply. The core that removes the slow mode
        is not in the macro. Six attempts are in ``doc/failures.rst`` (The slow mode, by hand and in four
        attempts, and the entries after it). The fifth removes the slow mode in small signal, and the sixth,
-       built and run through the sign-off, read 21.1 us here but failed other rows.
+       built and run through the sign-off, read 21.1 us here (not checked at half the step) but failed other
+       rows.
      - wake_vref_mismatch, wake_iref_mismatch (open in ``signoff/pending``)
    * - W3
      - The release over-drives the core. At ss and 1.95 V VREF peaked at 1.65 times its final value and

@@ -233,5 +233,5 @@ is left of its wake-up is the release itself, 3 to 5 us after EN, and the recove
 below the working current at 1.62 V.
 Its VREF TC is 99 to 730 ppm/C, from MN1's drain near triode rather than from the resistor ratios. A
 version with MN1's drain matched to MN2's was built into the macro and run through the whole sign-off (commit
-91ce6e0). Its kick's tail is 2.7 to 3.4 us (stab's ``slow_tau_us``), since its gain node needs 1 pF to stay
+91ce6e0). Its kick's tail is 2.7 to 3.4 us (stab's ``slow_tau_us``, extracted core, not checked at half the step), since its gain node needs 1 pF to stay
 out of a limit cycle, and it failed other rows (design failure notes).
