@@ -6,7 +6,7 @@ CONFIG := signoff/cuarta.toml
 CORE_CONFIG := signoff/cuarta_core.toml
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
-.PHONY: all check test signoff typical restc sim spread wake-split wake-step layout layout-png model fit trim-map duty plots clean
+.PHONY: all check test signoff typical restc sim spread wake-split wake-step wake-hundred layout layout-png model fit trim-map duty plots clean
 
 all: test
 
@@ -34,6 +34,17 @@ spread: layout model
 	rm -rf build/spread
 	signoff sim $(CONFIG) func --corner tt --samples 100 --out build/spread > build/spread.log 2>&1; \
 		status=$$?; grep -E '^row (iref|vref)_untrimmed_sigma' build/spread.log || status=1; exit $$status
+
+# the wake-up over 100 mismatch samples at one corner and supply: start-ups still holding, late samples, the worst
+# signoff sim also fails on a missed row, which is not judged here; a sample that left no figures fails the count
+VDD ?= 1.8
+JOBS ?= 2
+HUNDRED_OUT ?= build/wake_hundred
+wake-hundred: layout model
+	rm -rf $(HUNDRED_OUT)
+	signoff sim $(CONFIG) wake --corner $(CORNER) --at vdd=$(VDD) --samples 100 -j $(JOBS) --out $(HUNDRED_OUT) \
+		> $(HUNDRED_OUT).log 2>&1; \
+	$(PYTHON) -m cuarta.hundred $(HUNDRED_OUT)/spec/wake
 
 # where the wake-up spends its time, at the nine corner and supply points and the three kicks (doc/wake.rst)
 SPLIT_OUT ?= build/wake_split

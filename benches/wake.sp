@@ -16,7 +16,8 @@ foreach range 0 1
   meas tran vref_end avg v(VREF) from=40u to=42u
   meas tran iref_end avg i(VIREF) from=40u to=42u
   meas tran idd_end avg i(VSUP) from=40u to=42u
-  echo cuarta range $range vref $&vref_end iref $&iref_end idd $&idd_end
+  meas tran pull_end avg v(xdut.xstart.pull) from=40u to=42u
+  echo cuarta range $range vref $&vref_end iref $&iref_end idd $&idd_end pull $&pull_end
   linearize v(VREF) i(VIREF)
   wrdata wake_$range v(VREF) i(VIREF)
 end

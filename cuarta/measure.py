@@ -189,8 +189,9 @@ def ring_pct(time, signal, kick):
 def loop_margins(frequency, ratio):
     """DC loop gain, unity crossover and phase margin of a return ratio T (negative feedback: T > 0 at DC).
 
-    The phase is unwrapped from the lowest frequency, and the margin is 180 degrees plus the phase at
-    the first crossing of |T| = 1, interpolated in log frequency.
+    The phase is unwrapped from the lowest frequency. A resonance can take |T| back above 1 after its first
+    crossing, so the margin is taken at every crossing of |T| = 1, interpolated in log frequency, and the
+    smallest is returned with its crossover.
     """
     frequency = _finite(frequency, "frequency", MIN_SAMPLES)
     ratio = np.asarray(ratio, dtype=complex)
@@ -202,15 +203,18 @@ def loop_margins(frequency, ratio):
     if 1 + dc <= 0:
         raise ValueError(f"1 + T at DC is {1 + dc:.4g}: the loop is regenerative")
     magnitude = np.abs(ratio)
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0 or below[0] == 0:
+    if magnitude[0] <= 1 or magnitude[-1] >= 1:
         raise ValueError("the return ratio's magnitude does not cross 1 inside the sweep")
-    k = below[0]
     phase = np.degrees(np.unwrap(np.angle(ratio)))
-    fraction = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
-    crossover = math.exp(math.log(frequency[k - 1]) + fraction * (math.log(frequency[k]) - math.log(frequency[k - 1])))
-    margin = 180 + phase[k - 1] + fraction * (phase[k] - phase[k - 1])
-    return float(dc), float(crossover), float(margin)
+    above = magnitude > 1
+    worst = None
+    for k in np.nonzero(above[:-1] != above[1:])[0] + 1:
+        fraction = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
+        crossover = math.exp(math.log(frequency[k - 1]) + fraction * (math.log(frequency[k]) - math.log(frequency[k - 1])))
+        margin = 180 + phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+        if worst is None or margin < worst[1]:
+            worst = (crossover, margin)
+    return float(dc), float(worst[0]), float(worst[1])
 
 
 def error_pct(values, nominal):

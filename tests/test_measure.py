@@ -467,3 +467,29 @@ def test_loop_margins_refuse_regeneration_no_crossing_and_garbage():
         loop_margins(frequency[::-1], ratio)
     with pytest.raises(ValueError):
         loop_margins(frequency, ratio[:-1])
+
+
+def resonant_loop(margins):
+    """|T| from 100 down through 1 at 1 kHz, back above 1 at 10 kHz and through 1 again at 100 kHz, with the
+    phase held flat around each crossing at the margin asked for."""
+    frequency = np.logspace(1, 7, 1201)
+    decade = np.log10(frequency)
+    magnitude = np.interp(decade, [1, 3, 3.5, 4, 4.5, 5, 7], [100, 1, 0.5, 1, 2, 1, 0.01])
+    phase = np.interp(decade, [1, 2.8, 3.2, 3.8, 4.2, 4.8, 5.2, 7],
+                      [-90, margins[0] - 180, margins[0] - 180, margins[1] - 180, margins[1] - 180,
+                       margins[2] - 180, margins[2] - 180, -200])
+    return frequency, magnitude * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("margins, crossover", [((80, 60, 20), 1e5), ((20, 60, 80), 1e3), ((80, 15, 60), 1e4)])
+def test_loop_margins_take_the_worst_of_several_crossings(margins, crossover):
+    frequency, ratio = resonant_loop(margins)
+    _, found, margin = loop_margins(frequency, ratio)
+    assert found == pytest.approx(crossover, rel=0.01)
+    assert margin == pytest.approx(min(margins), abs=0.2)
+
+
+def test_loop_margins_refuse_a_loop_still_above_one_at_the_sweeps_end():
+    frequency, ratio = resonant_loop((80, 60, 20))
+    with pytest.raises(ValueError):
+        loop_margins(frequency[:700], ratio[:700])

@@ -168,6 +168,12 @@ instead of the rows' 20:
     make wake-step
     make spread
 
+Count the wake-ups over 100 mismatch samples whose start-up still holds, whose core is out of its working
+state, or that take longer than 12 or 20 us, with the worst of them (tt at 1.8 V unless CORNER and VDD say
+otherwise; a sample that left nothing readable fails the target):
+
+    make wake-hundred CORNER=ss VDD=1.62
+
 Redraw the datasheet's curves from the last whole sign-off run:
 
     make plots
