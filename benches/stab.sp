@@ -1,8 +1,8 @@
 stab: the core loop kicked by a small current step out of vp, its gain node g recorded, and Tian's return ratio at the g/gate break
 .include ../cells/cuarta.spice
 .include fixture.spice
-XCORE VDD 0 VREF vp vpc g gate vn vc vsk d1l cuarta_core
-XSTART VDD 0 en_buf vp vpc g vn d1l cuarta_startup
+XCORE VDD 0 VREF vp vpc vpf g gate vn vc vsk cuarta_core
+XSTART VDD 0 en_buf vp vpc vpf g vn cuarta_startup
 XTRIM VDD 0 vp vpt vnt TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE iout cuarta_trim
 XPD VDD 0 EN en_buf enb_buf vp g vpt vn vc vsk vnt VREF iout IREF cuarta_pd
 .param vdd=1.8 code=16 rng=1 kick=100n stab_step=50n
@@ -13,9 +13,6 @@ XPD VDD 0 EN en_buf enb_buf vp g vpt vn vc vsk vnt VREF iout IREF cuarta_pd
 * loop break at MG's gate, where the loop is one-way: voltage probe in series, current probe into the gate
 VPROBE g gate DC 0 AC 0
 IPROBE 0 gate DC 0 AC 0
-
-* The follower loop's break, at XLV's gate, can't be made here without a source in the core, which the
-* layout doesn't have; the post makes it in a copy of this run (cuarta/follower.py).
 
 * kick: a step of current out of vp at 40 us
 IKICK vp 0 PWL(0 0 40u 0 40.01u {kick})

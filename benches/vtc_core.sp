@@ -4,7 +4,7 @@ vtc_core: the core alone, VREF into 5 pF, 0 to 70 C, each point from its own sta
 .param vdd=1.8
 VSUP vsup 0 {vdd}
 RSUP vsup VDD 10
-XCORE VDD 0 VREF vp vpc g g vn vc vsk d1l cuarta_core
+XCORE VDD 0 VREF vp vpc vpf g g vn vc vsk cuarta_core
 
 * VREF load, 5 pF of MIM in four pieces
 XCL1 VREF 0 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85

@@ -1,4 +1,4 @@
-* cuarta_core: opamp-less bandgap core with merged load, gain node, a follower on vn and a VREF follower
+* cuarta_core: opamp-less bandgap core with merged load, gain node and VREF follower
 
 * res_high_po unit segment, W 1.41 um L 45.5 um, about 10.8 kohm
 * 1.41 um is the narrowest width the layout generator draws that still matches R3's pair to 0.1%
@@ -20,12 +20,17 @@ X3 n2 n3 vss cuarta_core_string4
 X4 n3 b vss cuarta_core_string4
 .ends
 
+* filter segment, W 0.35 um L 100 um, about 100 kohm
+.subckt cuarta_core_filter a b vss
+XR a b vss sky130_fd_pr__res_high_po_0p35 l=100
+.ends
+
 * mirror unit under a cascode on vpc, carries I/2
-* XA keeps only about 1.5 VDSAT at 1.62 V, so the cascode's own gain sets the VREF copies' supply
-* rejection: at L 1 it read 43 dB at ff, 70 C, at L 2 and W 12 47.5 dB, for about 4 pF on vpc.
+* The cascode is short and narrow, because the gates of twenty of them load vpc, which the start-up
+* waits for.
 .subckt cuarta_core_mirror d g gc s
 XA m g s s sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XC d gc m s sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XC d gc m s sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends
 
 * tap copy, carries s*I = I/4
@@ -35,7 +40,7 @@ XC d gc m s sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.
 XA1 m1 g s s sky130_fd_pr__pfet_01v8_lvt w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XA2 m2 g m1 s sky130_fd_pr__pfet_01v8_lvt w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XA3 m g m2 s sky130_fd_pr__pfet_01v8_lvt w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XC d gc m s sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XC d gc m s sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends
 
 * the mirror unit as a self-cascode pair, for branches that must conduct before vpc exists
@@ -44,7 +49,7 @@ XA m g s s sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB d g m s sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends
 
-.subckt cuarta_core VDD VSS VREF vp vpc g gate vn vc vsk d1l
+.subckt cuarta_core VDD VSS VREF vp vpc vpf g gate vn vc vsk
 
 * branch a: two units into Q1
 XPA1 a vp vpc VDD cuarta_core_mirror
@@ -86,46 +91,29 @@ XR3B1 y b5 VSS cuarta_core_string16
 XR3B2 b5 b6 VSS cuarta_core_string4
 XR3B3 b6 VSS VSS cuarta_core_segment
 
-* tap comparison: MN1 carries the x copy into x, MN2 on the same vn draws from y, and g takes the
-* difference against the y copy
-* vn is driven at low impedance, so its charge never passes through tap x: MN1's cascoded drain d1h
-* (the follower loop's integrating node, 0.5 pF) is shifted down by XLV onto d1l, and the PMOS follower MF
-* (body on its source) sets vn one VSG above d1l. Two core units feed vn (I), MF takes the rest.
-* MN1 and MN2 sit under equal cascodes on vc, so their drains match and x - y holds over temperature
-* (without XLV and MC1 MN1's drain was d1h itself, 0.1 V from triode at ss and 0 C, and VREF's TC reached
-* 730 ppm/C). Two W 8.7 L 17.3 in series each (300 um2) keep the offset near 0.3 mV.
-* XNL biases XLV at about I/4; XDH keeps d1l within a VT of vn while vn slews up, and XDC parks d1h low in
-* power-down (vc at VSS).
-* XLV is a native device, so that d1h sits 0.1 to 0.15 V below g instead of level with it or above. As an lvt
-* follower it put d1h at 1.02 V at ff, 70 C, 1.62 V, the x copy's cascode went into triode and the supply
-* rejection fell to 27 dB. Its length holds d1h high enough for MC1 at ss and 0 C.
-XPX d1h vp vpc VDD cuarta_core_tap
-XMC1 d1h vc d1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMN1A d1 vn n1 VSS sky130_fd_pr__nfet_01v8 w=8.7 l=17.3 ad=2.52 as=2.52 pd=18 ps=18
-XMN1B n1 vn x VSS sky130_fd_pr__nfet_01v8 w=8.7 l=17.3 ad=2.52 as=2.52 pd=18 ps=18
-XCD d1h VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XDC VSS vc d1h VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLV VDD d1h d1l VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNL d1l vsk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDH d1l d1l vn VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF VSS d1l vn vn sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPF1 vn vp vpc VDD cuarta_core_mirror
-XPF2 vn vp vpc VDD cuarta_core_mirror
-XPY g vp vpc VDD cuarta_core_tap
+* tap comparison: the x copy through MN1 (diode through its cascode) sets vn,
+* MN2 on vn draws from y, and g takes the difference against the y copy
+* MN1 and MN2 at 300 um2 each keep their offset near 0.27 mV (about 1% of I).
+* The copies' gates sit behind a 300 kohm filter, so that their increments arrive with part of the
+* PNPs' own lag (about 1 us of transit time). Without it the y copy reaches g before the taps move and the
+* return ratio flattens near 2 from 40 to 160 kHz. A longer filter (1 Mohm) was cleaner in AC but its own
+* 4 us then showed in every wake-up. The start-up shorts the filter while it pulls.
+XRF1 vp f1 VSS cuarta_core_filter
+XRF2 f1 f2 VSS cuarta_core_filter
+XRF3 f2 vpf VSS cuarta_core_filter
+XPX vn vpf vpc VDD cuarta_core_tap
+XMC1 vn vc d1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN1 d1 vn x VSS sky130_fd_pr__nfet_01v8 w=40 l=7.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPY g vpf vpc VDD cuarta_core_tap
 XMC2 g vc d2 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMN2A d2 vn n2 VSS sky130_fd_pr__nfet_01v8 w=8.7 l=17.3 ad=2.52 as=2.52 pd=18 ps=18
-XMN2B n2 vn y VSS sky130_fd_pr__nfet_01v8 w=8.7 l=17.3 ad=2.52 as=2.52 pd=18 ps=18
+XMN2 d2 vn y VSS sky130_fd_pr__nfet_01v8 w=40 l=7.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * compensation: g is the loop's one high-impedance node, so its capacitor sets the crossover
 * Its other plate is VDD, so that g and the gain device's source move together with supply ripple.
-* With 0.65 pF or less the core alone, started away from its working point at ff, fell into a limit cycle
-* of about 1 V on vn (MN2's gate charge kicks g through MC2), so it stays at 1 pF.
 XCC g VDD sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * gain stage: g up turns MG down, the NMOS mirror takes less from MPD and vp rises
-* MG's length puts g low enough for the y copy's cascode at ff and 1.62 V (at L 4 it was in triode there).
-* The start-up's replica of MG must follow it.
-XMG gm gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG gm gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNG gm gm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNO1 vp gm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNO2 vp gm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -139,7 +127,7 @@ XPD4 vp vp vpc VDD cuarta_core_mirror
 * VREF readout: follower MN3 (I/2, MN1's current density) holds xr at x,
 * m*I = 3.5I (seven units) through R4 (12 segments), which puts G where VREF's TC is flattest
 XMC3 VDD vc d3 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMN3 d3 vn xr VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN3 d3 vn xr VSS sky130_fd_pr__nfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XPR1 VREF vp vpc VDD cuarta_core_mirror
 XPR2 VREF vp vpc VDD cuarta_core_mirror
 XPR3 VREF vp vpc VDD cuarta_core_mirror

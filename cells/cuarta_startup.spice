@@ -1,4 +1,4 @@
-* cuarta_startup: start-up for the follower core, which forces the core to a VEB/R current until vn is locked and then lets go once
+* cuarta_startup: level-sensitive start-up on the core's mirror line
 
 * res_high_po unit segment, W 0.35 um L 100 um (about 101 kohm)
 .subckt cuarta_startup_segment a b vss
@@ -19,102 +19,34 @@ X3 n2 n3 vss cuarta_startup_string4
 X4 n3 b vss cuarta_startup_string4
 .ends
 
-* copy of the core's PMOS unit (cuarta_core_selfcascode, W 4 L 16 under W 16 L 2) at an eighth of its W/L, carries I/16
-* When the unit changes, the copies must follow it.
+* copy of the core's PMOS unit (cuarta_core_selfcascode, W 4 L 16 under W 16 L 2) at half its W/L, carries I/4
+* When the unit changes, both copies must follow it.
+.subckt cuarta_startup_quarter d g s
+XA m g s s sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB d g m s sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends
+
+* the same at an eighth, carries I/16 (only its log enters the threshold, so W 1 is fine)
 .subckt cuarta_startup_sixteenth d g s
 XA1 m0 g s s sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XA2 m g m0 s sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB d g m s sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
-* logic gates, small and static, so they draw nothing once settled
-.subckt cuarta_startup_inverter y a vdd vss
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends
-
-.subckt cuarta_startup_nand2 y a b vdd vss
-XPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNA y a m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNB m b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends
-
-.subckt cuarta_startup_nand3 y a b c vdd vss
-XPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPC y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNA y a m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNB m1 b m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNC m2 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends
-
-.subckt cuarta_startup_nor3 y a b c vdd vss
-XPA m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPB m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPC y c m2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNA y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNB y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNC y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends
-
-* Schmitt inverter: its feedback pair gives it hysteresis, so a slow or resting input never leaves y between the rails
-.subckt cuarta_startup_schmitt y a vdd vss
-XP1 p a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP2 y a p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP3 p y vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN1 y a n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN2 n a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN3 n y vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends
-
-* the same at L 8, for the slow ramps of the timer and the delay, so its crowbar current stays near 1 uA
-.subckt cuarta_startup_slow_schmitt y a vdd vss
-XP1 p a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP2 y a p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP3 p y vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN1 y a n vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN2 n a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN3 n y vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends
-
-.subckt cuarta_startup VDD VSS en vp vpc g vn d1l
+.subckt cuarta_startup VDD VSS en vp vpc vpf g vn
 
 * local enable inverse
-XIEN enable_b en VDD VSS cuarta_startup_inverter
+XIEP enable_b en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIEN enable_b en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pull reference: MP draws VEB/RP through the replica MGR, and MGR feeds the PNP branch that sets VEB
-* (a self-biased loop of small devices, so it is up within a few hundred ns of EN)
-* MP runs at M1R's current density, so the two VGS cancel.
-XMGR grep grep VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPR1 gate_r grep VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.15 as=0.15 pd=2.08 ps=2.08
-XM1R gate_r gate_r emitter_r VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQR VSS VSS emitter_r sky130_fd_pr__pnp_05v5_W3p40L3p40
-XMP grep gate_r degen_r VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XRP1 degen_r rp1 VSS cuarta_startup_string4
-XRP2 rp1 rp2 VSS cuarta_startup_segment
-XMPS rp2 pull VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* kick: while the loop is at zero current, gate_r is low and XK pulls grep down; its inverter runs from pull
-XKP kick gate_r pull VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKN kick gate_r VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XK grep kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* grep is held at VDD once the pull is off, or its copies would leak into vpc for tens of microseconds
-XGU grep pull VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* g tied to the replica while the pull is on, so the core's MG carries MGR's current and the core runs at it
-XSGN g pullbuf grep VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSGP g pull_b grep VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* vpc pulled down by a copy of the reference current, so the core's cascodes conduct at once
-XPVC vcm grep VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNVC vcm vcm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNVP vpc vcm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* level comparison on the core: sense rises once I*RS/4 passes VEB
+* reference branch: gate sits one VGS above the emitter of a pnp at I/16
 XP1 gate vp VDD cuarta_startup_sixteenth
 XM1 gate gate emitter VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQS VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* threshold branch: M2 at M1's current density, so sense rises once I*RS/4 passes VEB
+* I/4 into about 2.6 Mohm, with M2 at L 1, keeps the comparison close behind vp. With I/8 into
+* 5.4 Mohm and M2 at L 2 it lagged by about 0.5 us and let I reach 2 uA before the pull let go.
 XP2A sensem vp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP2C sense vpc sensem VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2 sense gate degen VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -123,79 +55,55 @@ XRS2 rs1 rs2 VSS cuarta_startup_string4
 XRS3 rs2 rs3 VSS cuarta_startup_string4
 XRS4 rs3 rs4 VSS cuarta_startup_segment
 XRS5 rs4 hyst VSS cuarta_startup_segment
-* re-arm level: RH (ten segments) is shorted while the pull is on, so a released core re-arms the cell only
-* below about 70% of the release level
-XRH1 hyst rh1 VSS cuarta_startup_string4
-XRH2 rh1 rh2 VSS cuarta_startup_string4
-XRH3 rh2 rh3 VSS cuarta_startup_segment
-XRH4 rh3 VSS VSS cuarta_startup_segment
+
+* hysteresis: RH (two segments) is shorted while the pull is on, so the re-arm level sits about 10%
+* below the release level
+XRH1 hyst rh1 VSS cuarta_startup_segment
+XRH2 rh1 VSS VSS cuarta_startup_segment
 XMH hyst pull VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* sense is held low in power-down, so the cell pulls as soon as en rises
 XMSD sense enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSS level_b sense VDD VSS cuarta_startup_slow_schmitt
-XSI level level_b VDD VSS cuarta_startup_inverter
 
-* vn boost from a 2I copy of vp, until the first lock
-XBA bm vp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XVB vn boost_b bm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* decision inverter, long L to bound its crowbar current near the trip
+XIDP pull sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIDN pull sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* lock detector: a replica of the follower MF (same gate, drain on VSS like MF's) carries I/8 at a quarter
-* of MF's width, half of MF's current density once vn is locked, so its source vr sits about 23 mV below vn
-* when locked and above vn while d1l is high; a differential pair compares the two
-XLR VSS d1l vr vr sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLT1 ltm vp VDD cuarta_startup_sixteenth
-XLT2 ltm vp VDD cuarta_startup_sixteenth
-XLTS vr pull_b ltm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLB lbm vp VDD cuarta_startup_sixteenth
-XLBS vb pull_b lbm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD vb vb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XVBD vb pull_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* vr is grounded once the pull is off, or XMB conducts backwards from the tail into lk
-XVRD vr pull_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMT tail vb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA ca vn tail VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB lk vr tail VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLA ca ca VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLM lk ca VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLU lk pull_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLK lock_b lk VDD VSS cuarta_startup_schmitt
-XLKI lock lock_b VDD VSS cuarta_startup_inverter
+* pull-down on vpc, three L 12 in series limit it to about 1.6 uA (1.1 at ss, 2 at ff)
+* The sense copy is cascoded on vpc, so the cell releases only once the core's cascodes conduct.
+* Pulling vpc low while engaged turns them on within a microsecond of EN.
+XMPD1 vpc pullbuf pm1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPD2 pm1 pullbuf pm2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPD3 pm2 pullbuf mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMEN mid en VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* first lock: latched while the pull is on, ends the boost
-XFA first lock_b first_bx VDD VSS cuarta_startup_nand2
-XFB first_bx first pull VDD VSS cuarta_startup_nand2
-XBB boost_b pull first_bx VDD VSS cuarta_startup_nand2
+* gain node: while the pull is on, g is tied to a replica of the core's MG carrying the pull's
+* current, so g leaves power-down (at VDD) for its working level and the loop starts from there
+XMGR grep grep VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSGN g pull grep VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSGP g pull_b grep VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIPP pull_b pull VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIPN pull_b pull VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pullbuf drives the gates of both L 12 chains (30 um2), which the long-L decision inverter alone
+* brought down in about a microsecond; with the buffer the release edge is crisp and the core's state at
+* release varies less from one supply to the next
+XIBP pullbuf pull_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIBN pullbuf pull_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMGD1 grep pullbuf gm1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMGD2 gm1 pullbuf gm2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMGD3 gm2 pullbuf gmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMGEN gmid en VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* settle delay: the lock must still hold about 0.5 us after the boost has ended
-XDC1 dly grep VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDC2 dlc first_bx dly VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDCD dlc first_bx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCD dlc VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-XDS settled_b dlc VDD VSS cuarta_startup_slow_schmitt
-XDI settled settled_b VDD VSS cuarta_startup_inverter
+* tap copies' filter shorted while the pull is on
+XSFP vpf pull_b vp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFN vpf pull vp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* timer: a copy of the reference current charges CT from EN, so the pull lets go after about 7 us in any case
-XTC ct grep VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTD ct pull_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCT ct VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XTS timeout_b ct VDD VSS cuarta_startup_slow_schmitt
-
-* release latch: pull and released are cross-coupled, so the cell lets go once per wake-up
-* It lets go when the lock has held past the delay with I above the level, or on the timer. Only EN low, or
-* I below the re-arm level while released, sets pull again.
-XRN ready_b settled lock level VDD VSS cuarta_startup_nand3
-XRS release ready_b timeout_b VDD VSS cuarta_startup_nand2
-XRA rearm_b released level_b VDD VSS cuarta_startup_nand2
-XRI rearm rearm_b VDD VSS cuarta_startup_inverter
-XLP pull release released enable_b VDD VSS cuarta_startup_nor3
-XLQ released pull rearm clear VDD VSS cuarta_startup_nor3
-* clear is enable_b delayed by about 20 ns, so that pull has risen before released may: the two NOR gates
-* would otherwise leave their common low state together at EN and ring
-XCL1P clear_d enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCL1N clear_d enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCCL clear_d VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCL2 clear clear_d VDD VSS cuarta_startup_schmitt
-XPB pull_b pull VDD VSS cuarta_startup_inverter
-XPBB pullbuf pull_b VDD VSS cuarta_startup_inverter
+* vn: the tap gates take microseconds to charge from the x copy alone, so a limited current
+* brings them up while the pull is on
+XVNE vne enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XVN1 vn1 pull_b vne VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XVN2 vn2 pull_b vn1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XVN3 vn pull_b vn2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire loads
 CWG gate VSS 5f
@@ -204,7 +112,5 @@ CWP pull VSS 5f
 CWB pullbuf VSS 10f
 CWD degen VSS 5f
 CWH hyst VSS 10f
-CWR grep VSS 10f
-CWL lk VSS 5f
-CWV vr VSS 5f
+CWR grep VSS 5f
 .ends

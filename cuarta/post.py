@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cuarta import follower, measure
+from cuarta import measure
 
 VREF_WINDOW = (0.8, 1.2)
 IQ_WINDOW = (4e-6, 40e-6)
@@ -21,8 +21,6 @@ PSRR_FREQUENCY = 1e3
 LOOP_GAIN_MIN = 10
 PSRR_WINDOW = (1.05e-3, 4.05e-3)
 KICK_TIME = 40e-6
-# the follower copy's VREF at DC against the bench's: one circuit, so only the solver's tolerance
-FOLLOWER_OP_TOLERANCE = 10e-6
 
 
 def records(text):
@@ -223,67 +221,30 @@ def start(folder, text):
         f"vref_v = {number(row, 'vref'):.6g}" for row in rows]
 
 
-def tian_ratio(voltage_path, current_path):
-    """Frequencies and return ratio from a break's two AC runs, each of the driving node and the probe's current."""
-    frequency, (v1, i1) = complex_columns(voltage_path)
-    other, (v2, i2) = complex_columns(current_path)
-    if len(other) != len(frequency) or not np.allclose(other, frequency):
-        raise ValueError("the two AC runs have different frequencies")
-    return frequency, return_ratio((v1, i1), (v2, i2))
-
-
-def loop_figures(prefix, frequency, ratio):
-    """DC gain, crossover and margin of a return ratio, or a note and no figure for a regenerative or weak loop."""
-    dc = ratio[0].real
-    if 1 + dc <= 0 or dc < LOOP_GAIN_MIN:
-        return [f"stab: {prefix or 'core '}loop's DC return ratio {dc:.4g}, "
-                f"not a negative-feedback loop with a gain of {LOOP_GAIN_MIN:g} or more"]
-    dc, crossover, margin = measure.loop_margins(frequency, ratio)
-    return [f"{prefix}loop_gain = {dc:.6g}", f"{prefix}crossover_khz = {crossover / 1e3:.6g}",
-            f"{prefix}phase_margin_deg = {margin:.6g}"]
-
-
-def follower_figures(folder, op_vref, simulate):
-    """The follower loop's figures from its break in a copy of the run (cuarta.follower).
-
-    The copy's operating point must be the bench's, or it is not the same circuit.
-    """
-    reason = simulate(folder)
-    if reason:
-        return [f"stab: follower loop not measured: {reason}"]
-    work = folder / follower.FOLDER
-    if not (work / follower.LOG).exists():
-        raise ValueError(f"no log of the follower copy in {work}")
-    rows = records((work / follower.LOG).read_text(errors="replace"))
-    if len(rows) != 1:
-        raise ValueError(f"the follower copy printed {len(rows)} records, not one")
-    copy_vref = number(rows[0], "op_vref")
-    if abs(copy_vref - op_vref) > FOLLOWER_OP_TOLERANCE:
-        raise ValueError(f"the follower copy's VREF is {copy_vref:.6g} V against the bench's {op_vref:.6g} V")
-    frequency, ratio = tian_ratio(*(work / name for name in follower.RUNS))
-    return loop_figures("follower_", frequency, ratio)
-
-
-def stab(folder, text, simulate=follower.simulate):
+def stab(folder, text):
     rows = records(text)
     if len(rows) != 2 or not working(rows[0]):
         return ["stab: not in working state"]
-    op_vref = number(rows[1], "op_vref")
-    if not VREF_WINDOW[0] <= op_vref <= VREF_WINDOW[1]:
+    if not VREF_WINDOW[0] <= number(rows[1], "op_vref") <= VREF_WINDOW[1]:
         return ["stab: the operating point for the return ratio is not the working state"]
-    folder = Path(folder)
+    frequency, (v1, i1) = complex_columns(folder / "stab_tian_v.txt")
+    other, (v2, i2) = complex_columns(folder / "stab_tian_i.txt")
+    if len(other) != len(frequency) or not np.allclose(other, frequency):
+        raise ValueError("the two AC runs have different frequencies")
+    ratio = return_ratio((v1, i1), (v2, i2))
 
     # a loop without enough gain, or a regenerative one, gets no figures at all
-    lines = loop_figures("", *tian_ratio(folder / "stab_tian_v.txt", folder / "stab_tian_i.txt"))
-    if lines[0].startswith("stab:"):
-        return lines
+    dc = ratio[0].real
+    if 1 + dc <= 0 or dc < LOOP_GAIN_MIN:
+        return [f"stab: DC return ratio {dc:.4g}, not a negative-feedback loop with a gain of {LOOP_GAIN_MIN:g} or more"]
+    dc, crossover, margin = measure.loop_margins(frequency, ratio)
     time, (gain_node, vref) = waveform(folder / "stab_kick.txt", 2)
 
     # imported here because the split module builds on this one
     from cuarta.split import kick_tau
-    lines += [f"ring_pct = {measure.ring_pct(time, gain_node, KICK_TIME):.6g}",
-              f"slow_tau_us = {kick_tau(time, vref, KICK_TIME) * 1e6:.6g}"]
-    return lines + follower_figures(folder, op_vref, simulate)
+    return [f"loop_gain = {dc:.6g}", f"crossover_khz = {crossover / 1e3:.6g}", f"phase_margin_deg = {margin:.6g}",
+            f"ring_pct = {measure.ring_pct(time, gain_node, KICK_TIME):.6g}",
+            f"slow_tau_us = {kick_tau(time, vref, KICK_TIME) * 1e6:.6g}"]
 
 
 BENCHES = {"func": func, "vtc": vtc, "psrr": psrr, "wake": wake, "rewake": rewake, "idd": idd, "start": start,

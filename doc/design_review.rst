@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan of the macro was read by reviewers who had only the requirements and the plan. They worked
-concrete cases by hand and reported faults they could show. The table keeps each finding with its
-severity, what was done about it and the test or run that now covers it. A second reading of the plan
-later added R1, the review of the revised core loop added DR12 to DR16, and the review of the drawn core
-and its wake-up added W1 to W11. Where a covering row is still open, ``signoff/pending`` says so.
+The plan of the macro was read by reviewers who had only the requirements and the plan. They worked concrete
+cases by hand and reported faults they could show. The table keeps each finding with its severity, what was
+done about it and the test or run that now covers it. A second reading of the plan later added R1, the review
+of the revised core loop added DR12 to DR16, and the review of the drawn core and its wake-up added W1 to W11,
+and the review of the six attempts on the wake-up added W12 to W21. Where a covering row is still open,
+``signoff/pending`` says so.
 
 .. list-table::
    :header-rows: 1
@@ -137,7 +138,8 @@ and its wake-up added W1 to W11. Where a covering row is still open, ``signoff/p
      - low
      - The break is at MG's gate, where the loop is one-way. Tian's T is positive for negative feedback,
        the bench prints no figure when 1 + T at DC is 0 or less or T at DC is below 10, and otherwise prints the
-       DC gain, the crossover and the margin at the first unity crossing of the unwrapped phase.
+       DC gain, the crossover and the margin of the unwrapped phase at the worst of its unity crossings (a
+       resonance can lift the magnitude above 1 again after the first).
      - ``stab`` at every corner; ``tests/test_measure.py`` (loop_margins)
    * - W1
      - The wake bench's 50 ns step did not resolve the release. At tt and 1.8 V it read 5.6 us against 8.1
@@ -215,3 +217,75 @@ and its wake-up added W1 to W11. Where a covering row is still open, ``signoff/p
        beside today's. The candidate core of ``doc/failures.rst`` confirms it: its tail is 1 to 1.7 us, and
        its wake-up is set by the release.
      - wake_vref_peak; ``make wake-split`` (``doc/wake.rst``)
+   * - W12
+     - The follower core lost its supply rejection at ff to headroom: 27.3 dB at ff, 70 C and 1.62 V, because
+       d1h rose to 1.02 V and left the x copy's cascode in triode.
+     - high
+     - In the seventh attempt a native XLV puts d1h 0.05 to 0.15 V below g, MG at L 8 keeps the y copy's
+       cascode in saturation, and the PMOS cascodes are W 12 L 2. That reads 47.3 dB at ff on the schematic.
+       The attempt is not in the macro, whose old core reads 43.7 dB on its extracted layout.
+     - psrr_1k at every corner; the headroom table in ``doc/failures.rst`` (the follower's seventh attempt)
+   * - W13
+     - The follower's start-up could hold the core for good (3 of 100 samples at tt and 1.8 V).
+     - high
+     - The wake bench records the start-up's pull at its end, and ``make wake-hundred`` counts samples whose
+       pull still holds or whose core is out of its working state. On the macro's core at tt and 1.8 V it
+       found none of 100 holding. The seventh attempt's start-up decides through Schmitt inverters and a
+       release latch that lets go once, with a timer for a core that never locks. On its own core none of
+       100 samples held at tt and 1.8 V (schematic). That attempt is not in the macro.
+     - ``make wake-hundred`` (recorded in ``doc/wake.rst``)
+   * - W14
+     - The old core cannot meet the wake-up over mismatch (22 of 120 runs over 20 us at ss).
+     - high
+     - Open. The seventh attempt, meant to replace the core, is not in the macro (``doc/failures.rst``).
+     - wake_vref_mismatch, wake_iref_mismatch (open in ``signoff/pending``)
+   * - W15
+     - The follower core's spread was 3.0% for IREF and 2.96% for VREF.
+     - high
+     - Each device group's share was found first. The x and y tap copies dominate both, and MN3's sink,
+       whose bias error the old core shares, dominates the rest of VREF's. Larger taps with a matched sink
+       gave 1.90% and 1.58% on the schematic. Not in the macro, which keeps 2.43% and 2.33%.
+     - iref_untrimmed_sigma, vref_untrimmed_sigma; ``make spread``; the share table in ``doc/failures.rst``
+   * - W16
+     - The follower core's gain node needed 1 pF against a limit cycle at ff.
+     - medium
+     - g keeps 1 pF. The seventh core's extracted layout settles in the core's TC bench at tt, ss and ff, but
+       an earlier cut of it (XLV native at W 4 L 1, MG at L 4) still cycled at ff with 1 pF and 0.65 pF.
+     - core_vref_tc (the core's TC bench starts the core away from its working point) at every corner
+   * - W17
+     - A lock comparison at about 2 sigma lets samples hold.
+     - high
+     - In the seventh attempt the lock compares MF with a quarter-width replica whose drain sits on VSS
+       like MF's, through a differential pair. Locked, the replica's source sits 45 to 54 mV below vn on the
+       schematic, about 7 sigma of the three devices' mismatch by hand from the kit's constants, and a
+       latch takes the decision. Not in the macro.
+     - ``make wake-hundred``; the start-up's levels in ``doc/startup.rst``
+   * - W18
+     - A headroom rule alone passes a core that fails PSRR.
+     - medium
+     - The ripple is budgeted per path by feeding each group of copies from a quiet supply with its VSG
+       kept. On the seventh core at ff the x copy alone gives 50.5 dB and the VREF copies alone 54.7 dB.
+     - psrr_1k; the substitution record in ``doc/failures.rst`` (the follower's seventh attempt)
+   * - W19
+     - The release's pull follows VDD, so the wake-up cascade does not close at ss, 0 C and 1.62 V.
+     - high
+     - The seventh attempt's pull is VEB over a poly resistor through a replica of MG, so it no longer
+       follows VDD, and its nine points woke in 2.1 to 12.1 us on the schematic. ff at 70 C stays the
+       slowest, because VEB over R falls with temperature and the pull holds the core about 24% low there.
+       Not in the macro.
+     - wake at every corner and supply; ``make wake-split``
+   * - W20
+     - No bench measured the follower loop.
+     - high
+     - The seventh attempt's stab bench breaks the follower loop at XLV's gate (Tian's method in a copy of
+       the run), and found 24 to 39 degrees. The margin is now taken at the worst of several unity
+       crossings, because a resonance lifted this loop's gain above 1 again. The old core has no follower
+       loop, so the macro's stab bench keeps its one break.
+     - ``tests/test_measure.py`` (loop_margins); the follower's margins in ``doc/failures.rst``
+   * - W21
+     - The active-current budget was stale.
+     - low
+     - The seventh core draws 21.2 uA from the supply, IREF included, at tt and 1.62 V in the 1 uA range
+       with the sixth attempt's start-up (the psrr bench's record, schematic), against a limit of 24 uA.
+       Its start-up draws 0.28 uA after the release. The macro's old core keeps 19.0 uA.
+     - iq_active

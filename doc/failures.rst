@@ -622,3 +622,201 @@ plate on VSS instead of VDD it falls to 22.5 dB. So the ripple does not enter th
 A candidate not yet tested is the x copy. It now feeds d1h, a node held to ground, while the y copy feeds g,
 which follows VDD. What the next attempt needs is a start-up whose release does not depend on the lock
 detector's timing, and the path by which the ripple reaches VREF.
+
+The follower's seventh attempt: its supply rejection repaired, its follower loop short of margin
+-------------------------------------------------------------------------------------------------
+
+The seventh attempt took the sixth attempt's follower core and worked through the review's findings W12 to W21
+on it. It is commit f3c7724, with the core redrawn and its own start-up, and it was not built into the macro,
+because its follower loop has 24 to 39 degrees of margin and the repairs that add margin slow the gain loop.
+The macro keeps the old core and start-up. Unless a run is named as extracted, every figure below is from the
+schematic, read with signoff's own start-up file for ngspice (see the end of this entry).
+
+Supply rejection. By hand at ff, 70 C and 1.62 V, d1h = vn - VSG(MF) + VGS(XLV) = 0.855 - 0.30 + 0.47 = 1.02
+V, while the x copy's cascode needs d1h below about 1.0 V. A native NMOS for XLV (nfet_05v0_nvt, W 2 L 4) has
+a VGS near 0.15 V and puts d1h at 0.68 V at ss and 0 C and 0.83 V at ff, 70 C, with MC1 keeping 3.2 VDSAT at
+ss. That alone took the 1 kHz rejection at ff from 27.3 to 43.0 dB. The y copy's cascode was then in triode at
+ff, because g = VDD - VSG(MG) sat at 1.02 V, and MG at L 8 instead of L 4 lowers g to 0.88 V (the start-up's
+replica of MG follows it). The VREF copies then limited it. Their lower device keeps only 1.4 to 1.6 VDSAT at
+both corners, so every PMOS cascode went from W 8 L 1 to W 12 L 2 for a higher intrinsic gain. The psrr bench
+(``signoff sim signoff/cuarta.toml psrr --corner tt,ss,ff --schematic``) then reads 54.5, 52.8 and 47.3 dB at
+tt, ss and ff. Raising vpc to give the cascodes more room made it worse (20.7 dB at ff with XPPC at W 2 L 6),
+because the lower devices then leave saturation. Fed from a quiet copy of VDD with their VSG kept (an AC
+analysis at ff, 1.62 V), the x copy alone gives 50.5 dB, the VREF copies alone 54.7 dB and both 51.8 dB, so
+the review's budget of 52 dB for each path is met by the VREF copies only.
+
+.. list-table:: Headroom of the cascoded copies, |VDS| over VDSAT, seventh core at 1.62 V (.op, schematic)
+   :header-rows: 1
+
+   * - Device
+     - ss, 0 C
+     - ff, 70 C
+   * - x copy XPX, upper of its three lower devices and cascode
+     - 2.1 and 8.8
+     - 1.8 and 2.9
+   * - y copy XPY, cascode
+     - 8.4
+     - 2.3
+   * - VREF copy XPR1, lower device and cascode
+     - 1.5 and 4.0
+     - 1.4 and 1.7
+   * - branch copy XPA1, lower device and cascode
+     - 1.6 and 7.0
+     - 1.4 and 5.0
+   * - vp's diode XPD1, lower device and cascode
+     - 1.6 and 7.3
+     - 1.4 and 2.2
+   * - MC1 and MC2
+     - 3.2 and 3.8
+     - 6.2 and 7.1
+   * - MN1A and MN2A (upper of each pair)
+     - 3.6 and 3.6
+     - 2.4 and 2.4
+   * - MN3 and a sink unit XNS1
+     - 4.0 and 2.8
+     - 2.5 and 1.9
+
+The core was redrawn with these sizes (XLV as a native 5 V device placed clear of d1l's riser) and is DRC and
+LVS clean, with core_vref_tc at 7.2 ppm/C at worst and both planted faults caught (``signoff run
+signoff/cuarta_core.toml`` at commit f3c7724, extracted).
+
+The follower loop. A Tian break at XLV's gate, made in a copy of the stab run's own deck and core
+(``cuarta/follower.py`` at commit f3c7724), reads 31.8, 38.8 and 23.8 degrees at tt, ss and ff, with
+crossovers of 608, 542 and 687 kHz and 0.5 pF on d1h. The review's hand figure was about 55 degrees. Its
+return ratio falls as an integrator to about 2 at 100 kHz, rises again to 4 to 6 between 200 and 300 kHz, and
+loses 120 degrees of phase on the way to its crossover. With g frozen by 1 uF, the loop alone still has 38 and
+26 degrees at tt and ff, so most of the excess phase is the follower's own. XLV's bias hardly matters (four
+times the current in XNL gave 38 and 32 degrees), nor does MF's size (W 4 gave 34 and 27). Without XDH the
+margin at ff rose to 43 degrees and stayed at 38 at tt. With g active, a 1 Mohm filter on the gates of every
+vp copy that feeds the loop (the x and y copies, vn's bias units, the branches and XPS) gave 37 and 31
+degrees. A hand figure points at MN1 itself. The pair of W 8.7 L 17.3 devices at I/4 has a gm near 7 uS
+against about 2.5 pF of gate, a transit frequency near 0.45 MHz, which is inside the loop's crossover. This
+was not isolated by a run.
+
+More capacitance on d1h buys margin but costs the gain loop. With 1 pF the worst crossing had 48, 58 and 39
+degrees. With 2 pF every crossing has 61 degrees or more, but the gain loop's crossover jumps from 51 kHz to
+195 to 203 kHz, its kick tail grows from 3.5 to 4.1 us to 6.0 us, and six of the nine wake-up runs still drift
+when the bench reads them at 42 us. The x and y copies both follow vp. When the follower is fast, the x copy's
+current reaches g through vn and MN2 and cancels the y copy's direct path into g. When it is slow, the loop g,
+MG, vp, y copy, g is left, and it crosses near 200 kHz. So this core needs a follower that is several times
+faster than the gain loop, and MN1, sized for matching, is too slow for that. A next attempt would start from
+the comparison devices, a shorter MN1 and MN2 of the same area at a higher current density, with the spread
+checked first, or from a y copy that reaches g without bypassing the follower.
+
+With the sixth attempt's start-up, the wake-up at the nine corner and supply points took 6.9 to 21.4 us, with
+peaks of 1.16 at most (``signoff sim signoff/cuarta.toml wake --corner tt,ss,ff --at vdd=1.62,1.8,1.95
+--schematic`` at commit f3c7724 with that start-up, 100 ns step, not checked at half the step), and the gain
+loop's kick tail is 3.5 to 4.1 us against 4.7 to 4.9 us on the old core.
+
+With its own start-up the wake-up is another matter. The attempt's start-up (described in ``doc/startup.rst``
+at commit f3c7724) pulls the core to a current referenced like the core's, VEB over five res_high_po segments
+through a replica of MG, so that the pull no longer follows VDD. It compares MF with a quarter-width replica
+through a differential pair, decides through Schmitt inverters and a release latch of two NOR gates that lets
+go exactly once, releases a core that never locks after a timer, and re-arms only on EN low or a core current
+well below the release level. It draws 0.28 uA after the release. On the seventh core the nine corner and
+supply points woke in 2.1 to 12.1 us with peaks of 1.05 at most (the same wake command, schematic, 100 ns
+step). On the earlier cut of the core (commit 9b83383), 100 samples at tt and 1.8 V gave no start-up holding,
+and 99 of them woke within 11.4 us. The 100th, sample 74, never settled, because its MN3 was cut off (the
+spread below). The first 39 of 100 samples at ss and 1.62 V gave 4 later than 12 us and none later than 20 us,
+worst 13.9 us (wake bench with ``--samples 100``, schematic). One wake figure, ff at 1.62 V, moved by less
+than 0.01 us at half the step. The start-up's own failures on the way are in the next entry.
+
+Spread. Each device group's share was found by muting the mismatch of every other group. The kit divides each
+device's mismatch by the square root of w l mult and uses mult for nothing else, so a mult of 1e12 mutes a
+device without changing its size or the order of the random draws. With every group on, the decks reproduce
+the sign-off's sample 1 exactly, and the groups' deviations add up to each sample's deviation within 0.05%
+(func bench decks of the sixth core with XLV native, tt, 1.8 V, 4 uA range, code 16, 20 samples, run by hand).
+The full run reads 2.97% for IREF and 2.84% for VREF.
+
+.. list-table:: Largest shares of the follower core's spread, sigma over mean
+   :header-rows: 1
+
+   * - Group
+     - IREF
+     - VREF
+   * - x and y tap copies, lower devices
+     - 2.45%
+     - 2.01%
+   * - MN3's sink (XNSR alone 1.86% of VREF)
+     - 0.03%
+     - 1.90%
+   * - MN1 and MN2
+     - 0.82%
+     - 0.67%
+   * - branch copies XPA and XPB
+     - 0.70%
+     - 0.57%
+   * - R3
+     - 0.69%
+     - 0.56%
+   * - trim array, all its groups
+     - 0.78%
+     - 0
+   * - everything else, each
+     - 0.22% or less
+     - 0.30% or less
+
+The taps sit at 0.38 V of overdrive, and their error reaches a - b multiplied by about 4.1 (86 over 21
+segments). Taps of four W 10 L 20 in series (800 um2 each, the same W/L) with the sink units at W 4 L 8 gave
+1.90% and 1.58% on the same 20 seeds and 1.93% and 1.66% on 100, for 1024 um2 more gate on vp (roughly 2 to 4
+us more for the pull, not run). The sink's share comes from a bias error that the old core has as well. MN3
+should carry I/2, the difference of eight sink units and seven VREF copies, but XPS's lower device sits just
+inside triode (0.287 V against a VDSAT of 0.297 V at tt) and the sink units run at 0.24 to 0.27 V against
+XNSR's 0.65 V, so MN3 carries 293 nA instead of 745 nA in the follower core and 276 nA instead of 744 nA in
+the old one (``signoff sim signoff/cuarta.toml func --corner tt --schematic``, transient end point). Each
+error of the sink reaches MN3 about 19 times over. In one of 100 samples of the follower core MN3 was cut off
+and VREF read 1.19 V. The old core's 100 wake-up samples at tt read VREF from 0.863 to 0.970 V, with no such
+outlier. Mending the sink moves VREF and its TC, so it was left for the core that follows.
+
+Hand runs and signoff's start-up file. On the seventh core the func bench at ss on the extracted core read
+VREF 0.865 V with the start-up's pull resting at 1.39 V, the hold of review finding W13. The same deck run by
+hand without signoff's start-up file settled at 0.931 V, and the difference is ``set ng_nomodcheck`` alone. So
+decks run by hand here use signoff's start-up settings (num_threads 1, ng_nomodcheck, norefvalue, ngbehavior
+hsa), or they can miss a state that the sign-off sees.
+
+The seventh attempt's start-up: what failed on the way
+------------------------------------------------------
+
+The start-up was redrawn for the follower core (``doc/startup.rst`` at commit f3c7724). Every figure here
+comes from hand decks of the macro's schematic, made from the wake bench's run folders at 100 ns and reltol
+1e-5, range 0 only, not checked at half the step, and not kept.
+
+- The release latch rang at EN. Its two NOR gates, ``pull`` and ``released``, were both cleared by EN low
+  and left that common low state together when EN rose, so both rose, both fell, and ngspice took 1 ns
+  steps (0.55 us of the wake-up in 240 s at tt, 1.8 V). The EN clear of ``released`` now comes through a
+  delay of about 20 ns, so that ``pull`` rises first.
+- A Schmitt inverter of L 0.5 on the timer's slow ramp drew its crowbar current for microseconds: the
+  macro's supply current rose from 26 to 45 uA while the timer ramped (tt, 1.8 V). The timer, the settle
+  delay and the level now use a Schmitt inverter of L 8.
+- The first lock detector kept the slice of MF and put its drain on the source of an NMOS common-gate
+  device, to hold it near ground like MF's. An NMOS can only feed current into its source node, so the
+  slice's current had nowhere to go, its drain rose to vn and the lock never came; the timer let go at
+  7.2 us after EN (tt, 1.8 V). The detector is now a replica of MF with its drain on VSS and a differential
+  pair on vn and the replica's source.
+- With a settle delay of about 0.8 us the cell let go 1.3 to 1.9 us after EN, before the core had settled
+  under the pull: VREF was 4 to 26% low and vn 3 to 82 mV low at the release, and the nine points woke in
+  2.1 to 13.5 us (VREF within 1%). A delay of about 1.5 us (0.16 pF) gave 1.8 to 12.9 us.
+- After the release the cell drew 0.43 uA at 40 us, still falling (tt, 1.8 V, ammeter in the start-up's
+  supply). The replica's source vr floated once its copy was switched off, and the pair's XMB then
+  conducted backwards from the tail into lk, 0.15 uA. vr is now grounded while the pull is off.
+- More PTAT in the pull reference (M1R at W 0.5 L 4, MP at a sixteenth of its density) brought ff from
+  12.9 to 12.2 us but pushed tt and ss over their working current (VREF peaks up to 1.08 at ss, 1.95 V,
+  and 12.6 us there), so it was dropped.
+
+What is left: VEB over RP falls with temperature while the core's current is flat, so at ff and 70 C the pull
+holds the core about 24% below its working current, against about 0 at tt and ss, and ff at 1.62 V wakes in
+12.6 us, the slowest of the nine points (``doc/startup.rst`` at commit f3c7724).
+
+A VREF readout that starves MN3 (one mismatch sample of the follower core)
+---------------------------------------------------------------------------
+
+Over 100 samples of the wake bench at tt and 1.8 V (``signoff sim signoff/cuarta.toml wake --corner tt
+--at vdd=1.8 --schematic --samples 100``, commit 9b83383), sample 74 gave no settling time: VREF climbs
+from 1.00 V at 5 us to 1.18 V at 42 us and is still rising, in both ranges, while the start-up has let go
+and vn, vp and g have settled within 1 mV by 12 us. xr climbs with it, from 0.30 to 0.49 V, so MN3 (gate
+on vn, 0.909 V) is cut off: in this sample the sink on xr takes less than the seven VREF copies give, and
+the rest can only charge VREF's 5 pF. The sixth attempt's start-up on the same sample does the same (hand
+deck of that sample's run folder with its start-up cell swapped, run with the sign-off's ngspice settings,
+range 0). So it is the core's readout, not the start-up: MN3's nominal I/2 through the sink (eight units
+against 3.5 I from the copies) is not enough margin for the small sink units' mismatch. Not repaired here,
+since the core cell was not to change.

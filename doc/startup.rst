@@ -2,265 +2,135 @@ Start-up and power-down
 =======================
 
 The core has a zero-current state, and with both PNPs off its two resistor strings also balance at
-low current, where the loop neither grows nor dies. ``cuarta_startup`` holds the core at a current of its
-own while vn comes up, lets go once vn is locked, and from then on only watches I, so that it can start a
-core that died with EN high. ``cuarta_pd`` buffers EN, parks every bias line in power-down and isolates
-IREF.
+low current, where the loop neither grows nor dies. ``cuarta_startup`` decides from its own copy of the
+core current I whether the core is below its working range. While it is, the cell brings every slow node
+of the loop near its working level, and once I has passed a release level it lets go and the loop
+settles on its own. ``cuarta_pd`` buffers EN, parks every bias line in power-down and isolates IREF.
 
-The cell described here is the seventh attempt's, drawn for the follower core. The sixth attempt's cell
-compared a W 4 L 1 slice of MF with I/8 at about two sigma, decided on an inverter that could rest at
-mid-rail, and took its pull from L 12 chains whose current followed VDD (design review W13, W17 and W19).
-What failed on the way to this one is in the design failure notes.
+How the start-up decides
+------------------------
 
-How it pulls
-------------
+Two scaled copies of the core's PMOS unit sit on vp. The smaller one (about I/14) feeds a
+diode-connected NMOS M1 stacked on a pnp_05v5 unit, so the gate line sits one VEB plus one VGS above ground.
+The larger one (about I/4, cascoded on the core's vpc) feeds the comparison node ``sense``, which M2 pulls
+down. M2's gate is that line and its source sees a res_high_po string RS of 26 segments (W 0.35 um, L 100
+um, about 2.6 Mohm). M2 runs at M1's current density, so the two VGS cancel and M2 can sink up to VEB/RS.
+While the copy current is below VEB/RS, M2 holds ``sense`` low and the decision inverter drives ``pull``
+high. Once the copy current exceeds VEB/RS, ``sense`` rises and the pull lets go. At zero current the
+copies leak, and the PNP's VEB at that leakage still exceeds the drop across RS, so the cell pulls from
+the first instant.
 
-While ``pull`` is high, g is tied through a transmission gate to ``grep``, the drain of MGR, a replica of
-the core's MG (W 4 L 4 lvt). MGR carries the pull current I_p, so MG carries it too, and the core runs at
-I = I_p with g at MG's level for that current. I_p is VEB over RP, five res_high_po segments of the
-start-up's kind (about 0.5 Mohm). MP (W 64 L 2 lvt) draws it through MGR, its gate is one VGS of M1R above
-a pnp_05v5 unit, and M1R is fed by a copy of MGR at I_p/16. So the pull is referenced like the core, by
-a VEB and a res_high_po, and not by VDD. MP runs at a quarter of M1R's current density, which adds about
-46 mV to the VEB across RP and puts I_p near the working current at tt. This self-biased loop of small
-devices is up within a few hundred ns of EN. Its kick XK pulls ``grep`` down while ``gate_r`` is low, and
-its inverter runs from ``pull``, so it draws nothing once the cell has let go.
+The sense copy is cascoded because the core's branches are: until vpc has come down from VDD they carry
+nothing, and an uncascoded copy released the cell too early.
 
-While the pull is on, a copy of I_p/4 also pulls vpc down so that the core's cascodes conduct at once, and
-a 2I copy of vp boosts vn until the first lock, as in the sixth attempt.
+What the pull does
+------------------
 
-How it decides
---------------
+With gain in the core loop, pulling vp alone no longer starts the core. Power-down leaves g at VDD (MG
+off), vn at ground and vpc near VDD, and once the pull let go the loop had to charge g and vn from the
+tap imbalance, which took tens of microseconds. While ``pull`` is high the cell therefore:
 
-The lock detector compares MF with its replica XLR at a quarter of its width (W 4 L 1 lvt, gate on d1l,
-body on its source, drain on VSS like MF's), which carries I/8 from two I/16 copies of vp. Once vn is
-locked MF carries I, twice XLR's current density, so XLR's source ``vr`` sits about n UT ln 2 (23 mV at
-27 C) below vn. While vn slews up, d1l is high and ``vr`` sits above vn. A differential pair (W 4 L 2,
-tail I/8) compares vn with ``vr``.
+- ties g, through a transmission gate, to a replica of MG that carries the current of a limited NMOS
+  stack (about 1.6 uA at tt), so g sits at MG's working level and MG drives vp down through the NMOS
+  mirror into MPD;
+- pulls vpc down through a second limited stack, so the cascodes conduct at once;
+- pre-charges vn with a limited PMOS stack (three L 6 um in series), because the taps' gate area takes
+  microseconds to charge from the x copy alone;
+- shorts the 300 kohm filter on the tap copies' gate line, whose large-signal delay of a few
+  microseconds would let MN2 drag g away while the copies lag.
 
-Four signals decide, each through a Schmitt inverter, so that none can rest between the rails:
+The two limited NMOS stacks (vpc's and the replica's, 30 um2 of L 12 gate) take their gate from
+``pullbuf``, two inverters after ``pull``, rather than from the long-L decision inverter itself. That
+moves the release about 70 ns earlier and leaves vn about 15 mV lower when it comes, which took the worst
+VREF wake-up of the sign-off corners from 20.2 to 19.3 us (``doc/failures.rst``).
 
-- ``level``: the sixth attempt's sense comparison, an I/4 copy cascoded on vpc against VEB over RS, high
-  once I is above the release level;
-- ``lock``: the pair above;
-- ``settled``: high about 1.5 us after the first lock (a copy of I_p/8 charging 0.16 pF), so that the core
-  has settled under the pull before it is let go;
-- ``timeout_b``: low once a copy of I_p/38 has charged 0.25 pF from EN.
+The pre-charge of vn is a compromise. It is a current from VDD, so it is strongest at 1.95 V, where vn
+overshoots a little, and weakest at 1.62 V. A follower from vc and a booster copy of I were tried in its
+place and gave longer wake-ups (``doc/failures.rst``).
 
-The first lock is latched and ends the vn boost. ``pull`` is one node of a latch of two NOR gates, the
-other being ``released``. It lets go once, when ``settled``, ``lock`` and ``level`` are all high or on the
-timeout. Only EN low, or ``level`` falling while released (I below the re-arm level, a core that died with
-EN high), sets it again. EN's clear of ``released`` comes through a delay of about 20 ns, so that ``pull``
-rises first. Once released the pair, the replica, the reference loop and the timer carry nothing, and the
-cell draws the sense branch and its I/16 reference only.
+The release level is VEB/RS scaled by the copy ratio. The core's PNP-off range ends where the string
+voltage reaches a PNP's VEB, and its working current is VEB plus a PTAT term over the same resistor type.
+Both levels track the resistor corner, and they fall with temperature as the PNP-off range does.
 
-The level's hysteresis string RH is ten segments (two in the sixth attempt), shorted while the pull is on,
-so the re-arm level sits about 30% below the release level.
+While the pull is on, an NMOS shorts two more segments at the bottom of RS. When it lets go the string
+grows, so the level at which the cell engages again lies about 12% below the release level. With EN
+low, ``sense`` is held low, so the cell pulls as soon as EN rises, and NMOS switches on EN in the pull
+paths keep them from fighting the power-down pull-ups.
 
-Hand figures beside the schematic
----------------------------------
+Levels
+------
 
-We worked out each loop and level by hand at the two worst corners before drawing it, and set the
-schematic's figures beside them. The schematic figures come from hand decks made from the wake bench's run
-folders (range 0, 100 ns, reltol 1e-5) on commit 9b83383 less XGU and XVRD, which act only after the
-release: the state just before the release (decks s5_ss_1.62 and s5_ff_1.95), the timer alone with the
-settle input grounded (decks t9_ss_1.62 and t9_ff_1.95).
+The levels come from ``benches/blocks/startup_block.sp`` (schematic, run by hand with the tt, ss and ff
+sections of the sign-off corners prepended). Part 1 forces vp on the real core with g held near its
+working level, reads I from two core units and the net current into g, and reports the working current
+and the top of the PNP-off range, that is the highest I below the working point at which the loop does
+not grow. Part 2 ramps vp past the start-up alone (vpc, g and vn held by sources) and reads I when
+``pull`` crosses half the supply.
 
-.. list-table:: Hand and schematic figures at ss, 0 C, 1.62 V and ff, 70 C, 1.95 V
-   :header-rows: 1
-
-   * - Figure
-     - ss hand
-     - ss schematic
-     - ff hand
-     - ff schematic
-   * - VEB plus MP's density offset across RP (V)
-     - 0.712
-     - 0.728
-     - 0.583
-     - 0.579
-   * - MP's drain-source voltage, grep less that (V)
-     - 0.10
-     - 0.087
-     - 0.77
-     - 0.82
-   * - Pull current over working current (hand), VREF error at a release from the settled pull (schematic)
-     - 1.05
-     - +1.2%
-     - 0.78
-     - -17.3%
-   * - vn less vr with vn locked (mV)
-     - 21
-     - 54
-     - 27
-     - 45
-   * - Pair device XMA's drain-source voltage (V)
-     - 0.33
-     - 0.22
-     - 0.94
-     - 0.70
-   * - Settle delay, first lock to release (us)
-     - 1.0
-     - 1.65
-     - 0.9
-     - 1.50
-   * - Timer, EN to release with no lock (us)
-     - 6.5
-     - 10.9
-     - 7.9
-     - 6.5
-
-The loop signs, by hand: the reference loop MGR, M1R, MP is positive with a gain of about 2.3 UT / (I_p RP),
-0.09, so it has one working state and the zero state, which the kick leaves. vn above vr lowers ``ca`` and
-raises ``lk``, which is ``lock`` (the schematic shows ``lk`` at 1.61 and 1.92 V once locked). Both latches
-are two inverting gates in a ring, so they regenerate.
-
-Where the hand figures miss: at ss MP keeps only about 4 UT, at the edge of saturation, so I_p loses a
-few percent at 1.62 V. The lock margin is about twice the hand figure at every corner (52 mV at tt), so the
-comparison has more than the n UT ln 2 we counted on; we have not looked into why. The
-timer's copy (W 0.42 L 16) does not follow its W/L ratio to MGR (W 4 L 4): at ss it carries about 60% of
-the hand figure and at ff about 120%, so the timer runs 6.5 to 10.9 us. The hand figure for the pull at ff
-is right, and it is the main fault left: VEB over RP falls by about a quarter from 0 to 70 C while the
-core's working current is flat, so at ff the pull holds the core about 24% low.
-
-Release and re-arm levels
--------------------------
-
-The level comparison was read on its own: a DC sweep of vp on the sense branch of this cell (its devices
-copied into a scratch deck with RH's switch driven from a source, vpc at VDD less 1.05 V, two core units as
-the meter of I), with the sign-off corners' sections prepended, schematic. The release level is I where
-``sense`` crosses half the supply with RH shorted, the re-arm level the same with RH in the string. The
-working current and the PNP-off tops at tt come from part 1 of ``benches/blocks/startup_block.sp`` on this
-commit (schematic, by hand); those at ss and ff are the sixth attempt's table, since the core did not
-change.
-
-.. list-table:: Levels of the level comparison (uA)
+.. list-table:: Core currents and start-up levels on the loop with gain (uA)
    :header-rows: 1
 
    * - Corner
      - Working I
-     - Highest PNP-off top
-     - Release, hand / schematic
-     - Re-arm, hand / schematic
+     - PNP-off top, review mismatch
+     - PNP-off top, review with MN2 weak
+     - PNP-off top, MN2 1 mV weak
+     - Release
+     - Re-arm
    * - tt, 27 C, 1.8 V
      - 1.42
+     - 0.38
+     - 0.45
      - 0.47
-     - 0.84 / 0.834
-     - 0.60 / 0.590
+     - 0.84
+     - 0.74
    * - ss, 0 C, 1.62 V
      - 1.25
+     - 0.43
+     - 0.46
      - 0.48
-     - 0.81 / 0.865
-     - 0.63 / 0.614
+     - 0.81
+     - 0.71
    * - ff, 70 C, 1.95 V
      - 1.65
+     - 0
+     - 0.38
      - 0.41
-     - 0.76 / 0.753
-     - 0.54 / 0.531
+     - 0.76
+     - 0.67
 
-The hand release level is the sixth attempt's measured one, since that branch did not change; the hand
-re-arm level is the release level times 26/36, the string's two lengths. The re-arm level lies 0.11 to
-0.13 uA above the highest PNP-off top and about half the working current, so a core stuck below its working
-range sets the pull again and a working one never does.
+The review mismatch is y's R3 0.2% high with MN2 0.2 mV stronger, and a 0 means that the loop grows at
+every current below the working point. At every corner the release lies well above the highest PNP-off
+top and the re-arm below the lowest working current.
 
-Part 2 of the block deck, which ramps vp past the whole cell over 2 ms, now stops the timer (otherwise the
-pull lets go every 7 us on the way down); it was started at tt and stopped after six minutes, so it has
-no figure on this cell.
-
-The wake-up
+Review case
 -----------
 
-The wake bench on the macro's schematic, at the nine corner and supply points (``signoff sim
-signoff/cuarta.toml wake --corner tt,ss,ff --at vdd=1.62,1.8,1.95 --schematic``, this cell at commit
-9b83383, the sixth attempt's at commit 200f982). Each cell gives VREF within 1% and IREF within 2% in us,
-and VREF's peak over its final value; the two ranges agree within 0.2 us and 0.001.
+Part 3 of the same deck runs the macro with the review mismatch applied to the real core's MN2 and to
+the bottom segment of y's R3: an EN step, EN low for 1 us, zero current with EN high, partial states at
+0.1, 0.3, 0.5 and 0.6 uA starting with the start-up released, and at 0.3 uA engaged, supply ramps of 10 us
+and 1 ms with EN high, a ramp that lingers at 1.0 to 1.4 V for 500 us, and a supply step from 1.95 to
+1.62 V. Every case that ran ended with the pull off and VREF at 0.909 to 0.912 V 40 us after its event:
+all twelve at tt and ss, and eleven at ff, where the run was stopped before the supply step.
 
-.. list-table:: Wake-up, this start-up against the sixth attempt's (schematic)
-   :header-rows: 1
+That deck applies only the stronger MN2, and the weaker one is the adverse sign. With the start-up's
+decision inverter broken (the planted fault's netlist, tt, by hand), the released starts at 0.1 and 0.3
+uA stayed at 0.08 and 0.11 V with MN2 0.2 mV weaker, while with it stronger every partial start still
+reached 0.90 V. The ``forced`` bench (``python3 -m cuarta.forced``) therefore runs both signs in sign-off.
+It finds MN2's fingers and y's R3 chain in the netlist that signoff simulates, so it works on the extracted
+core, and feeds MN2's gate through a 0.2 mV source and the chain's bottom through a source that adds 0.2%
+of the chain's drop. It then starts the macro from EN with no initial state and from core currents of 0.1,
+0.3, 0.5 and 0.6 uA with the start-up released, and 0.3 uA engaged. In the whole sign-off run at commit
+bebac93 (``signoff run signoff/cuarta.toml`` through ``.ci/run``, extracted core) every case at tt, ss and
+ff ended with the start-up released and VREF at 0.892 to 0.906 V, the lowest with MN2 weaker. The row
+startup_forced_mismatch holds it to 0.8 to 1.2 V.
 
-   * - Point
-     - VREF 1%
-     - IREF 2%
-     - Peak
-     - Sixth attempt, VREF / IREF / peak
-   * - tt, 1.62 V
-     - 10.5
-     - 8.0
-     - 1.000
-     - 15.8 / 13.2 / 1.000
-   * - tt, 1.8 V
-     - 3.1
-     - 2.5
-     - 1.002
-     - 9.7 / 7.6 / 1.019
-   * - tt, 1.95 V
-     - 1.5
-     - 2.4
-     - 1.008
-     - 12.6 / 10.0 / 1.105
-   * - ss, 1.62 V
-     - 5.1
-     - 6.2
-     - 1.007
-     - 20.1 / 17.0 / 1.000
-   * - ss, 1.8 V
-     - 9.7
-     - 7.1
-     - 1.021
-     - 11.4 / 8.0 / 1.000
-   * - ss, 1.95 V
-     - 10.4
-     - 7.4
-     - 1.045
-     - 14.7 / 11.4 / 1.119
-   * - ff, 1.62 V
-     - 12.6
-     - 10.5
-     - 1.000
-     - 16.0 / 14.0 / 1.000
-   * - ff, 1.8 V
-     - 11.2
-     - 9.1
-     - 1.000
-     - 12.5 / 10.4 / 1.000
-   * - ff, 1.95 V
-     - 10.2
-     - 8.1
-     - 1.000
-     - 5.3 / 3.9 / 1.001
-
-Every point meets the 20 us rows and the peak row, and all but ff at 1.62 V the bar of 12 us. The times
-still scatter with supply (1.5 to 10.5 us at tt), because the release comes 1.9 to 2.8 us after EN (hand decks s5), before
-VREF's node has always settled under the pull, and what is left of its error then settles with the core's
-tail of about 3 us.
-
-Over mismatch, 100 samples at tt and 1.8 V (``signoff sim signoff/cuarta.toml wake --corner tt --at
-vdd=1.8 --schematic --samples 100``, commit 9b83383, fixed seed), no sample held: every sample's supply
-current at 40 to 42 us lies within its range's mismatch spread (19.0 to 22.8 uA in the 1 uA range, where a
-held pull adds several uA), and 99 woke within 11.4 us for VREF (median 5.6 us) and 7.8 us for IREF, none
-later than 12 us, with peaks up to 1.077. Sample 74 gave no figure: its VREF drifts to 1.18 V with the
-start-up released and the core settled, a fault of the core's VREF readout that the sixth attempt's
-start-up shows on the same sample (design failure notes). At ss and 1.62 V the same command was still running when this was written: of the
-first 39 samples none held, 4 woke later than 12 us for VREF (the worst 13.9 us) and none later than 20 us.
-
-Halving the step at the slowest point (``signoff sim signoff/cuarta.toml wake --corner ff --at vdd=1.62
---at wake_step=50n --schematic``) moved VREF's settling time by at most 0.005 us (12.580 and 12.593 us in
-the two ranges at 100 ns, 12.582 and 12.598 at 50 ns) and IREF's by at most 0.01 us (10.498 and 10.529
-against 10.488 and 10.520), and left the peak at 1.000.
-
-The re-wake bench, run at one supply per corner only (``signoff sim signoff/cuarta.toml rewake`` at tt and
-ff at 1.62 V and at ss at 1.95 V, schematic, commit 9b83383), gives at worst 11.5 us at tt, 11.0 us at ff
-and 17.6 us at ss, the last after EN was low for 1 us and in the 1 uA range only (8.8 us in the 4 uA
-range). That case was not looked into; the other six points were not run.
-
-
-Review case and forced bench
-----------------------------
-
-Part 3 of ``benches/blocks/startup_block.sp`` (the start cases under the review's mismatch) and the
-``forced`` bench were run on the sixth attempt's cell, not on this one. Both set ``sense`` and ``pull`` by
-``.ic`` for their partial states. Here ``pull`` is a node of the release latch, so ``pull`` at 0 with
-``sense`` high starts the cell released, and a core below the re-arm level then sets the pull again.
-
+The wake-up itself is measured by the ``wake`` bench. With the start-up above, VREF is within 1% of its
+settled value 5.0 to 19.3 us after EN at the three sign-off corners and supplies (extracted core,
+``signoff sim signoff/cuarta.toml wake`` at tt, ss and ff with ``--at vdd=1.62,1.8,1.95``, commit
+fcb9edd; the whole sign-off run's figures are in the README). The levels and the review case above were
+measured before the buffer on ``pullbuf`` was added; the buffer changes neither the sense branch nor the
+decision inverter's threshold, and those runs were not repeated.
 
 Power-down block
 ----------------

@@ -221,6 +221,22 @@ us (the tt command with ``--at tol=1e-3 --at maxstep=2.5n,1.25n`` and with ``--a
 mode's share of the release is a few millivolts on vn, not many times the default tolerance on a 0.76 V
 node, so the settling time wanders with it. Both benches therefore set 1e-4.
 
+Over 100 mismatch samples
+-------------------------
+
+Twenty samples cannot see a failure of a few percent, so ``make wake-hundred`` wakes the macro over 100
+mismatch samples at one corner and supply and counts the bad ones. A sample is holding when the start-up's
+pull still sits above a tenth of the supply at the end of the run, not working when VREF or the core's
+supply current is out of its window, and late when its VREF or IREF wake-up in either range passes 12 or
+20 us. A sample whose records or figures can't be read fails the target.
+
+On the macro as it stands (extracted core, tt, 1.8 V, wake bench at 100 ns and reltol 1e-5, ``make
+wake-hundred`` at commit 2f8d1d6, 22 minutes on two cores) no sample held and none was out of its
+working state. Seventeen woke later than 12 us and one later than 20 us, sample 28, whose VREF took 20.82 us
+in the 4 uA range with a peak of 1.096. VREF at the end of the runs lay between 0.863 and 0.970 V. Sample
+28 run again by hand at a 50 ns step, with signoff's start-up file, read 20.82 us again (0.01% apart), and
+its IREF wake-up moved by 0.05%.
+
 A core without the slow mode
 ----------------------------
 

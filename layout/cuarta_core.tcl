@@ -6,28 +6,24 @@ drc off
 
 # MOS sizes, as in the schematic (a size change is one edit here)
 set mir_w 4;   set mir_l 16     ;# mirror unit and self-cascode, lower device (XA)
-set cas_w 12;  set cas_l 2      ;# cascode of mirror units and taps (XC), fingers of mir_w
+set cas_w 8;   set cas_l 1      ;# cascode of mirror units and taps (XC), fingers of mir_w
 set tap_w 6;   set tap_l 16     ;# tap copy, each of the three in series
 set scb_w 16;  set scb_l 2      ;# self-cascode, upper device (XB), four fingers
-set mg_w 4;    set mg_l 8       ;# MG
+set mg_w 4;    set mg_l 4       ;# MG
 set ppc_w 1;   set ppc_l 12     ;# PPC
-set in_w 8.7;  set in_l 17.3    ;# MN1A, MN1B, MN2A, MN2B, one row each
-set fol_w 8;   set fol_l 16     ;# MN3
+set in_w 40;   set in_l 7.5     ;# MN1 and MN2, four rows each
+set fol_w 32;  set fol_l 3      ;# MN3, four rows
 set casn_w 10; set casn_l 1     ;# MC1 to MC3 and NCB
 set ncl_w 4;   set ncl_l 4      ;# NCL
 set unit_w 2;  set unit_l 4     ;# sink units, NSR, NPC, MNG, MNO1, MNO2
-set lv_w 2;    set lv_l 4       ;# XLV, native
-set nl_w 2;    set nl_l 8       ;# XNL
-set dh_w 1;    set dh_l 1       ;# XDH
-set mf_w 16;   set mf_l 1       ;# XMF, four fingers
-set dc_w 0.42; set dc_l 1       ;# XDC
+set fil_l 100                   ;# filter segment (res_high_po_0p35)
+set fil_n 3                     ;# filter segments in series, vp to vpf
 set cc_side 22.4                ;# XCC, one MIM plate
-set cd_side 15.8                ;# XCD
 
 # unit order: drain net of each mirror unit, row by row from the bottom, in its two arrays,
 # and of each sink unit (NS, NSR, NPC) in its array; a change of count is one edit here
-set mirror_rows1 {VREF a vp VREF b vp vc VREF vn}
-set mirror_rows2 {VREF b vp VREF a VREF vp VREF vn}
+set mirror_rows1 {VREF a vp VREF b vp vc VREF}
+set mirror_rows2 {VREF b vp VREF a VREF vp VREF}
 set sink_rows {xr xr xr xr vsk xr xr xr xr vpc}
 
 # geometry
@@ -313,7 +309,7 @@ hwire metal3 $xb $xin 120.0
 # lanes under the MOS blocks: metal2 across, metal3 up and down
 # (x, y start right of the PNPs and b, a end left of the channels, so they share heights with others)
 array set lane [list x 118.5 y 119.3 b 120.0 vc 121.0 vpc 122.0 vp 123.0 vsk 124.0 gm 125.0 \
-    vn 126.0 a $qy xr 129.5]
+    vpf 126.0 a $qy xr 129.5]
 set yvref 140.0     ;# VREF's way in over the PMOS block
 set ybot [expr {$lane(xr) + 2.9}]   ;# lowest gate contact rows of both MOS blocks
 
@@ -342,10 +338,8 @@ hwire metal3 $xl $xin $lane(xr)
 # ---- MOS devices ----
 
 set PF sky130_fd_pr__pfet_01v8_lvt
-set PFS sky130_fd_pr__pfet_01v8
 set NF sky130_fd_pr__nfet_01v8
 set NL sky130_fd_pr__nfet_01v8_lvt
-set NN sky130_fd_pr__nfet_05v0_nvt
 
 proc range {n} {
     set r {}
@@ -476,12 +470,12 @@ set xA1 [expr {$A1L + [half $mir_l]}]
 set A1R [expr {$xA1 + [half $mir_l]}]
 set xC1 [expr {$A1R + 1.2 + $nfc * $cf / 2.0}]
 set tr0 [expr {$xC1 + $nfc * $cf / 2.0 + 1.1}]
-foreach n {VREF a b vc vp vpc vn} k {0 1 2 3 4 5 6} {
+foreach n {VREF a b vc vp vpc} k {0 1 2 3 4 5} {
     set tr($n) [expr {$tr0 + $k * $tp}]
     track $tr($n) metal3
 }
 set tapC [expr {($tr(b) + $tr(vc)) / 2.0}]
-set xC2 [expr {$tr(vn) + 1.1 + $nfc * $cf / 2.0}]
+set xC2 [expr {$tr(vpc) + 1.1 + $nfc * $cf / 2.0}]
 set A2L [expr {$xC2 + $nfc * $cf / 2.0 + 1.2}]
 set xA2 [expr {$A2L + [half $mir_l]}]
 set A2R [expr {$xA2 + [half $mir_l]}]
@@ -494,7 +488,7 @@ set tapR [expr {$TR + 0.8}]
 foreach n {m1x m1y} k {2 3} { set tr($n) [expr {$TR + $k * 0.8}]; track $tr($n) metal2 }
 set xCp [expr {$TR + 3.2 + $nfc * $cf / 2.0}]
 set Cpc2 [expr {$xCp + $nfc * $cf / 2.0}]
-foreach n {g d1h vpcp} k {1.0 1.9 2.8} { set tr($n) [expr {$Cpc2 + $k}]; track $tr($n) metal3 }
+foreach n {g vn vpcp} k {1.0 1.9 2.8} { set tr($n) [expr {$Cpc2 + $k}]; track $tr($n) metal3 }
 
 # arrays: mirror units (A lower, C cascode) in rows of two columns, bottom rows level; tap copies beside
 set ya0 [expr {$Ypc - ([tcl::mathfunc::max $m1 $m2] - 1) / 2.0 * $pp}]
@@ -554,7 +548,7 @@ foreach i {0 2} { stub TA 0 $i $tr(m2x) }
 foreach i {1 3} { stub TA 0 $i $tr(m2y) }
 foreach i {2 4} { stub TA 1 $i $tr(m1x) }
 foreach i {3 5} { stub TA 1 $i $tr(m1y) }
-foreach i {0 1} c {TCX TCY} d {d1h g} {
+foreach i {0 1} c {TCX TCY} d {vn g} {
     set y [ry TA $i]
     m1h $TR [sx $c 0] $y
     cascode_row $c {} [expr {$y + 0.25 * $mir_w}] [expr {$y - 0.25 * $mir_w}] $tr($d)
@@ -582,42 +576,44 @@ foreach i {4 5} { v1 $TL [ry TA $i] }
 foreach x [list $A1L $A2R $TL] { v1 $x $ynt }
 set vdd_lines [list $A1L [expr {[ry MA1 0] - 0.5}] $A2R [expr {$ypl - 0.5}] $TL [expr {[ry TA 4] - 2.0}]]
 
-# tap copies' gates to vp, along the top strip in metal3
-v1 $xT [cr TA end]
-m2v $xT [cr TA end] $ynt
-v2 $xT $ynt
-m3h $tr(vp) $xT $ynt
-track_at $tr(vp) $ynt
-
 # ---- NMOS block ----
 
+set Ync [expr {$ybot + 2.0 * max([row_pitch $NF [expr {$in_w / 4.0}]], [row_pitch $NF [expr {$fol_w / 4.0}]], \
+    [row_pitch $NF $casn_w])}]
 set n0 [expr {max($tr(vpcp) + 1.5, $yx + 1.2)}]    ;# clear of y's riser from the strings
-foreach n {x0 y0 xr2 d1 d2} k {0 1 2 3 4} { set tr($n) [expr {$n0 + $k * $tp}]; track $tr($n) metal2 }
-set tap0 [expr {$tr(d2) + 0.8}]
-set N1L [expr {$tap0 + 0.8}]
+foreach n {x0 y0} k {0 1} { set tr($n) [expr {$n0 + $k * $tp}]; track $tr($n) metal2 }
+set N1L [expr {$tr(y0) + 0.9}]
 set xN1 [expr {$N1L + [half $in_l]}]
 set N1R [expr {$xN1 + [half $in_l]}]
-foreach n {n1 n2 tap1 d3 d1b d2b vclb} k {1 2 3 4 5 6 7} { set tr($n) [expr {$N1R + $k * 0.8}] }
-foreach n {n1 n2 d3 d1b d2b vclb} { track $tr($n) metal2 }
+foreach n {d1 tap1 d2} k {1 2 3} { set tr($n) [expr {$N1R + $k * 0.8}] }
+track $tr(d1) metal2
+track $tr(d2) metal2
+set N2L [expr {$tr(d2) + 0.9}]
+set xN2 [expr {$N2L + [half $in_l]}]
+set N2R [expr {$xN2 + [half $in_l]}]
+foreach n {y2 x2 xr2} k {1 2 3} { set tr($n) [expr {$N2R + $k * $tp}]; track $tr($n) metal2 }
+set N3L [expr {$tr(xr2) + 0.9}]
+set xN3 [expr {$N3L + [half $fol_l]}]
+set N3R [expr {$xN3 + [half $fol_l]}]
+foreach n {d3 tap2 d1b d2b vclb} k {1 2 3 4 5} { set tr($n) [expr {$N3R + $k * 0.8}] }
+foreach n {d3 d1b d2b vclb} { track $tr($n) metal2 }
 set MCL [expr {$tr(vclb) + 0.9}]
 set xMC [expr {$MCL + [half $casn_l]}]
 set MCR [expr {$xMC + [half $casn_l]}]
-foreach n {d1h4 g4 vdd4 vc4} k {1 2 3 4} { set tr($n) [expr {$MCR + $k * $tp}]; track $tr($n) metal2 }
+foreach n {vn4 g4 vdd4 vc4} k {1 2 3 4} { set tr($n) [expr {$MCR + $k * $tp}]; track $tr($n) metal2 }
 set SL [expr {$tr(vc4) + 0.9}]
 set xS [expr {$SL + [half $unit_l]}]
 set SR [expr {$xS + [half $unit_l]}]
-foreach n {xr6 vsk6 vpc6 vp6 gm6 vcl6 vn6} k {1 2 3 4 5 6 7} {
-    set tr($n) [expr {$SR + $k * $tp}]
-    track $tr($n) metal2
-}
-set tap3 [expr {$tr(vn6) + 0.8}]
+foreach n {xr6 vsk6 vpc6 vp6 gm6 vcl6} k {1 2 3 4 5 6} { set tr($n) [expr {$SR + $k * $tp}]; track $tr($n) metal2 }
+set tap3 [expr {$tr(vcl6) + 0.8}]
+set xvd [expr {$tap3 + 1.2}]        ;# vpf's way down, right of the block
 
-# MN3 under MN1 and MN2 in one column, the cascodes beside
-set pn [row_pitch $NF $in_w]
-set p3 [row_pitch $NF $fol_w]
-mos_array N3 $NF $fol_w $fol_l 1 1 $xN1 [expr {$ybot + $p3 / 2.0}]
-mos_array N1 $NF $in_w $in_l 1 4 $xN1 [expr {[cr N3 1] + 1.0 + 2.0 * $pn}]
-mos_array NC $NF $casn_w $casn_l 1 4 $xMC [expr {$ybot + 2.0 * [row_pitch $NF $casn_w]}]
+# MN1 and MN2 cross-coupled in two arrays of four rows (W/4 each), MN3 and the cascodes beside
+set qw [expr {$in_w / 4.0}]
+mos_array N1 $NF $qw $in_l 1 4 $xN1 $Ync
+mos_array N2 $NF $qw $in_l 1 4 $xN2 $Ync
+mos_array N3 $NF [expr {$fol_w / 4.0}] $fol_l 1 4 $xN3 $Ync
+mos_array NC $NF $casn_w $casn_l 1 4 $xMC $Ync
 
 # the diode NCL, MNG with MNO1 and MNO2, then the sink units, stacked from the bottom
 set pu [row_pitch $NF $unit_w]
@@ -628,13 +624,13 @@ set ys0 [expr {[cr NG 3] + 1.0}]
 set ms [llength $sink_rows]
 mos_array NS $NF $unit_w $unit_l 1 $ms $xS [expr {$ys0 + $ms / 2.0 * $pu}]
 
-# MN1 and MN2 rows from the bottom MN1B MN2B MN2A MN1A, so that each pair has one centre;
-# the series nodes on the right
-foreach i {0 1 2 3} s {x0 y0 d2 d1} d {n1 n2 n2 n1} { stub N1 0 $i $tr($s); stub N1 1 $i $tr($d) }
-stub N3 0 0 $tr(xr2)
-stub N3 1 0 $tr(d3)
+# MN1 rows x y y x (sources left, drains right), MN2 rows y x x y (drains left)
+# (the drain stubs of the two arrays meet in one channel, so they keep to different heights)
+foreach i {0 1 2 3} s {x0 y0 y0 x0} d {d1 d2 d2 d1} { stub N1 0 $i $tr($s); stub N1 1 $i $tr($d) 1.5 }
+foreach i {0 1 2 3} d {d2 d1 d1 d2} s {y2 x2 x2 y2} { stub N2 0 $i $tr($d) -1.5; stub N2 1 $i $tr($s) }
+foreach i {0 1 2 3} { stub N3 0 $i $tr(xr2); stub N3 1 $i $tr(d3) }
 # cascode rows: NCB, MC1, MC2, MC3
-foreach i {0 1 2 3} s {vclb d1b d2b d3} d {vc4 d1h4 g4 vdd4} { stub NC 0 $i $tr($s); stub NC 1 $i $tr($d) }
+foreach i {0 1 2 3} s {vclb d1b d2b d3} d {vc4 vn4 g4 vdd4} { stub NC 0 $i $tr($s); stub NC 1 $i $tr($d) }
 
 # sources of the stack on one metal2 line (VSS), drains to their tracks
 foreach a {NL NG NS} m [list 1 3 $ms] { foreach i [range $m] { v1 $SL [ry $a $i] } }
@@ -656,24 +652,28 @@ gate_to NS end $tr(vsk6)
 gate_to NC 0 $tr(vc4)
 
 # d1, d2 and vcl across the block in metal3, low down
-foreach {na nb y} [list d1 d1b [expr {$ybot + 1.0}] d2 d2b [expr {$ybot + 1.9}] vclb vcl6 [expr {$ybot + 2.8}]] {
-    v2 $tr($na) $y
-    v2 $tr($nb) $y
-    m3h $tr($na) $tr($nb) $y
-    track_at $tr($na) $y
-    track_at $tr($nb) $y
+foreach {n1 n2 y} [list d1 d1b [expr {$ybot + 1.0}] d2 d2b [expr {$ybot + 1.9}] vclb vcl6 [expr {$ybot + 2.8}]] {
+    v2 $tr($n1) $y
+    v2 $tr($n2) $y
+    m3h $tr($n1) $tr($n2) $y
+    track_at $tr($n1) $y
+    track_at $tr($n2) $y
 }
 
-# vn: up from its lane to MN3's gate, on to MN1 and MN2's
-v2 $xN1 $lane(vn)
-m3v $xN1 $lane(vn) [cr N3 0]
-v2 $xN1 [cr N3 0]
-v1 $xN1 [cr N3 0]
-vwire metal1 $xN1 [cr N3 1] [cr N1 0] 0.26
+# vn: the tap copy's drain over the block in metal3 to MN1 to MN3's gates and MC1
+set yvn [cr N1 end]
+foreach x [list $xN1 $xN2] { v1 $x $yvn; v2 $x $yvn }
+v1 $xN3 [cr N3 end]
+m2v $xN3 [cr N3 end] $yvn
+v2 $xN3 $yvn
+v2 $tr(vn4) $yvn
+track_at $tr(vn4) $yvn
+track_at $tr(vn) $yvn
+m3h $tr(vn) $tr(vn4) $yvn
 
-# NMOS substrate taps: strips either side of MN1 and MN2 and one beside, joined by a top strip
-set ytp [expr {max([cr N1 end], [cr NC end], [cr NS end]) + 0.95}]
-foreach x [list $tap0 $tr(tap1) $tap3] { tap_v psub $x [expr {$ybot - 0.3}] $ytp }
+# NMOS substrate taps: strips in two channels and one beside, joined by a top strip
+set ytp [expr {max([cr N1 end], [cr N3 end], [cr NC end], [cr NS end]) + 0.95}]
+foreach x [list $tr(tap1) $tr(tap2) $tap3] { tap_v psub $x [expr {$ybot - 0.3}] $ytp }
 tap_h psub [expr {$n0 - 0.6}] [expr {$tap3 + 0.25}] $ytp
 
 # VSS: the stack's source line, later up to the VSS ring; VDD: MC3's drain, later up into the VDD ring
@@ -682,38 +682,30 @@ lappend vdd_lines $tr(vdd4) [ry NC 3]
 
 # tracks that leave the block downwards change to metal3 under it
 set ytr [expr {$ybot - 1.4}]
-foreach {t n} {x0 x y0 y xr2 xr xr6 xr vc4 vc vsk6 vsk vpc6 vpc vp6 vp gm6 gm vn6 vn} {
+foreach {t n} {x0 x x2 x y0 y y2 y xr2 xr xr6 xr vc4 vc vsk6 vsk vpc6 vpc vp6 vp gm6 gm} {
     track_at $tr($t) $ytr
     v2 $tr($t) $ytr
     m3v $tr($t) $ytr $lane($n)
     v2 $tr($t) $lane($n)
 }
 
-# d1h: the tap copy's drain over the block in metal3 to MC1, later on to the follower
-set yd1h [cr N1 end]
-track_at $tr(d1h) $yd1h
-v2 $tr(d1h4) $yd1h
-track_at $tr(d1h4) $yd1h
-
-# ---- PMOS odds and ends right of the NMOS block: self-cascode PS, MG, PPC, XDC ----
+# ---- PMOS odds and ends right of the NMOS block, under the MIM: self-cascode PS, MG, PPC ----
 
 set ym1 [expr {$ybot + 9.0}]
 set ytm [expr {$ym1 - max($mir_w, $scb_w / 4.0, $mg_w) / 2.0 - 0.32 - 0.9}]
 set ym0 [expr {$ytm - 0.9 - $ppc_w / 2.0 - 0.32}]
 set sf [expr {$scb_l + 0.29}]
-set PAL [expr {$tap3 + 3.2}]
+set PAL [expr {$xvd + 2.0}]
 set xPA [expr {$PAL + [half $mir_l]}]
 set PAR [expr {$xPA + [half $mir_l]}]
 set xPB [expr {$PAR + 1.3 + 2.0 * $sf}]
 set MGL [expr {$xPB + 2.0 * $sf + 1.4}]
 set xMG [expr {$MGL + [half $mg_l]}]
 set MGR [expr {$xMG + [half $mg_l]}]
-set PPR [expr {$xPA + [half $ppc_l]}]
 mos_array PSA $PF $mir_w $mir_l 1 1 $xPA $ym1
 mos_array PSB $PF [expr {$scb_w / 4.0}] $scb_l 4 1 $xPB $ym1
 mos_array MG $PF $mg_w $mg_l 1 1 $xMG $ym1
 mos_array PPC $PF $ppc_w $ppc_l 1 1 $xPA $ym0
-mos_array DC $PFS $dc_w $dc_l 1 1 [expr {$PPR + 2.0}] $ym0
 
 # PS: A drain to B's sources (strips 0, 2, 4), B's drains (1, 3) to vsk
 m1h $PAR [sx PSB 0] $ym1
@@ -740,7 +732,7 @@ set yg [cr MG 1]
 v1 $xMG $yg
 m2v $xMG $yg [expr {$yg + 1.2}]
 set ygate [expr {$yg + 1.2}]
-set xgm [expr {$MGL - 0.65}]
+set xgm [expr {$MGL - 0.65}]       ;# left of MG, clear of the filter's risers
 v1 $MGR $ym1
 m2h $MGR $xgm $ym1
 v2 $xgm $ym1
@@ -749,6 +741,7 @@ v2 $xgm $lane(gm)
 
 # PPC: gate and drain to vpc
 set yg [cr PPC 1]
+set PPR [expr {$xPA + [half $ppc_l]}]
 v1 $xPA $yg
 v1 $PPR $ym0
 m2h $xPA $PPR $yg
@@ -757,17 +750,6 @@ set xvpc [expr {$xPA + 2.0}]
 v2 $xvpc $yg
 m3v $xvpc $yg $lane(vpc)
 v2 $xvpc $lane(vpc)
-
-# XDC: source to d1h's riser, drain to the VSS ring, gate down to vc's lane
-set xdr [expr {[sx DC 0] - 0.6}]
-m1h [sx DC 0] $xdr $ym0
-v1 $xdr $ym0
-v2 $xdr $ym0
-set xvcg [fx DC 0]
-v1 $xvcg [cr DC 0]
-v2 $xvcg [cr DC 0]
-m3v $xvcg [cr DC 0] $lane(vc)
-v2 $xvcg $lane(vc)
 
 # their well: a tap strip between the rows, sources to it in metal2
 set xv [expr {$PAL - 0.6}]
@@ -782,80 +764,7 @@ foreach {x y} [list $PAL [expr {$ym1 - 1.0}] $MGL [expr {$ym1 - 1.0}] \
 
 v1 [expr {$MGR + 0.2}] $ytm
 
-# ---- vn's follower above them: XNL, XDH and XLV, then XMF in a well of its own on vn ----
-
-# XMF's well 1.1 um clear of the substrate strip at tap3, whatever XNL's length;
-# d1l's riser at XNL's centre and right of XMF
-set mf_pitch [expr {$mf_l + 0.29}]
-set xMF [expr {$tap3 + 2.6 + 2.0 * $mf_pitch}]
-set xK [expr {max($tap3 + 1.5 + [half $nl_l], $xMF + 2.0 * $mf_pitch + 1.9)}]
-set yK [expr {[cr PSA 1] + 2.5}]
-mos_array NLF $NF $nl_w $nl_l 1 1 $xK $yK     ;# XNL (NL is NCL's array)
-set yk1 [expr {[cr NLF 1] + 1.0}]
-mos_array DH $NF $dh_w $dh_l 1 1 [expr {$xK - 2.5}] [expr {$yk1 + [row_pitch $NF $dh_w] / 2.0}]
-# XLV is a native 5 V device; its strips clear d1l's riser at xK and its vias clear XDH's
-mos_array LV $NN $lv_w $lv_l 1 1 [expr {$xK + max(2.5, [half $lv_l] + 1.2)}] [expr {$yk1 + max([row_pitch $NN $lv_w] / 2.0, 2.3)}]
-set mfw [expr {$mf_w / 4.0}]
-set yk2 [expr {[cr LV 1] + 1.8}]
-mos_array MF $PF $mfw $mf_l 4 1 $xMF [expr {$yk2 + [row_pitch $PF $mfw] / 2.0}]
-
-# XNL: source to the substrate strip, drain to d1l, gate over to vsk's track; a tap beside its drain
-m1h [sx NLF 0] [expr {$tap3 - 0.1}] $yK
-tap_v psub [expr {[sx NLF 1] + 0.75}] [cr NLF 0] [cr NLF 1]
-square viali $tap3 $yK 0.17
-m1h [sx NLF 1] $xK $yK
-v1 $xK $yK
-set y [cr NLF 0]
-v1 $xK $y
-v2 $xK $y
-m3h $tr(vsk6) $xK $y
-v2 $tr(vsk6) $y
-track_at $tr(vsk6) $y
-
-# XDH: drain and gate to d1l, source to vn's track
-set y [ry DH 0]
-m1h [sx DH 1] $xK $y
-v1 $xK $y
-m1h [fx DH 0] $xK [cr DH 1]
-v1 $xK [cr DH 1]
-m1h $tr(vn6) [sx DH 0] $y
-v1 $tr(vn6) $y
-track_at $tr(vn6) $y
-
-# XLV: source to d1l, drain up to the VDD ring, gate over to d1h's riser
-set y [ry LV 0]
-m1h [sx LV 0] $xK $y
-v1 $xK $y
-set xvdd [expr {[sx LV 1] + 0.65}]
-m1h [sx LV 1] $xvdd $y
-v1 $xvdd $y
-lappend vdd_lines $xvdd $y
-set y [cr LV 0]
-v1 [fx LV 0] $y
-v2 [fx LV 0] $y
-m3h [fx LV 0] $xdr $y
-
-# XMF: sources (even strips) and its well to vn, drains (odd) up to the VSS ring, gates to d1l
-set ymf [ry MF 0]
-set xnt [expr {[sx MF 0] - 0.9}]
-tap_v nsub $xnt [expr {[cr MF 0] - 0.1}] [expr {[cr MF 1] + 0.1}]
-rect nwell [expr {$xnt - 0.6}] [expr {[cr MF 0] - 0.6}] [expr {[sx MF 4] + 0.9}] [expr {[cr MF 1] + 0.6}]
-m1h $tr(vn6) [sx MF 0] $ymf
-square viali $xnt $ymf 0.17
-v1 $tr(vn6) $ymf
-track_at $tr(vn6) $ymf
-foreach j {0 2 4} { v1 [sx MF $j] [expr {$ymf - 1.0}] }
-m2h [sx MF 0] [sx MF 4] [expr {$ymf - 1.0}]
-foreach j {1 3} { v1 [sx MF $j] [expr {$ymf + 1.0}] }
-m2h [sx MF 1] [sx MF 3] [expr {$ymf + 1.0}]
-set xvss [sx MF 3]
-set y [cr MF 0]
-foreach x $A(MF,f) { v1 $x $y }
-m2h [fx MF 0] $xK $y
-v1 $xK $y
-m2v $xK [ry NLF 0] $y
-
-# ---- outline: the two MIMs stacked in the top right corner, above the odds and ends ----
+# ---- outline: room for the filter right of the strings, the MIM above the odds and ends ----
 
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CC w $cc_side l $cc_side
@@ -864,41 +773,64 @@ select cell CC
 lassign [box values] x1 y1 x2 y2
 set cw [expr {($x2 - $x1) * 0.005}]
 set ch [expr {($y2 - $y1) * 0.005}]
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CD w $cd_side l $cd_side
-set ddef [instance list celldef CD]
-select cell CD
-lassign [box values] x1 y1 x2 y2
-set dw [expr {($x2 - $x1) * 0.005}]
-set dh [expr {($y2 - $y1) * 0.005}]
+set fhw [expr {($fil_n - 1) * 0.415 + 0.635}]
 set xstr [expr {$XS + 101 * $P + 1.41}]     ;# right end of the strings
-set W [expr {max($xstr + 6.0, $MGR + 7.0, $xdr + 1.5 + max($cw, $dw) + 5.5)}]
+set W [expr {max($xstr + 2.0 + 2.0 * $fhw + 6.0, $xvd + 3.0 + $cw + 5.5, $MGR + 7.0)}]
 set W [expr {ceil($W * 2.0) / 2.0}]
 set yg [expr {max($ynt + 0.6, $ytp + 0.3) + 1.2}]     ;# g's way over the blocks
-set H [expr {max($yg + 8.5, [cr PSA 1] + 1.5 + $dh + 2.0 + $ch + 5.5)}]
+set H [expr {max($yg + 8.5, [cr PSA 1] + 1.5 + $ch + 5.5)}]
 set H [expr {ceil($H * 2.0) / 2.0}]
 
 # VDD and VSS up to their rings
 foreach {x y} $vdd_lines { m2v $x $y [expr {$H - 1.0}] }
-foreach {x y} [list $SL [expr {[ry NL 0] - 0.5}] $xvss [expr {$ymf + 1.0}]] {
-    m2v $x $y [expr {$H - 4.0}]
-    v1 $x [expr {$H - 4.0}]
-}
+m2v $SL [expr {[ry NL 0] - 0.5}] [expr {$H - 4.0}]
+v1 $SL [expr {$H - 4.0}]
 m2h [expr {$MGR + 0.2}] [expr {$W - 1.0}] $ytm
-m1h [sx DC 1] [expr {$W - 4.0}] $ym0
 
-# ---- MIMs and long wires ----
+# ---- MIM, filter, long wires ----
+
+# filter: segments side by side right of the strings, in series; vp at the top of the first
+set xf [expr {$W - 6.0 - $fhw}]
+set yf [expr {($YB + $YA + 49.66) / 2.0}]
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 RF w 0.35 l $fil_l nx $fil_n guard 0
+set fdef [instance list celldef RF]
+select cell RF
+lassign [box values] x1 y1 x2 y2
+move to [um [expr {$xf - ($x2 - $x1) * 0.0025}]]um [um [expr {$yf - ($y2 - $y1) * 0.0025}]]um
+set fh [expr {$fil_l / 2.0 + 1.0}]
+proc fil_x {k} { global xf fil_n; expr {$xf + ($k - ($fil_n - 1) / 2.0) * 0.83} }
+for {set k 0} {$k < $fil_n - 1} {incr k} {
+    set y [expr {$k % 2 ? $yf + $fh : $yf - $fh}]
+    rect metal1 [expr {[fil_x $k] - 0.125}] [expr {$y - 0.5}] [expr {[fil_x [expr {$k + 1}]] + 0.125}] [expr {$y + 0.5}]
+}
+set xf0 [fil_x 0]
+set xfn [fil_x [expr {$fil_n - 1}]]
+foreach x [list $xf0 $xfn] y [list [expr {$yf + $fh}] [expr {$fil_n % 2 ? $yf - $fh : $yf + $fh}]] n {vp vpf} {
+    v1 $x $y
+    v2 $x $y
+    m3v $x $y $lane($n)
+    v2 $x $lane($n)
+}
+
+# vpf: the tap copies' gates, over the NMOS block and down the right side
+set yf2 [cr TA end]
+v1 $xT $yf2
+m2h $xT [expr {$tr(vn) + 0.9}] $yf2
+v2 [expr {$tr(vn) + 0.9}] $yf2
+m3h [expr {$tr(vn) + 0.9}] $xvd $yf2
+m3v $xvd $lane(vpf) $yf2
+v2 $xvd $lane(vpf)
 
 # lanes (metal2), from their first to their last riser; ports run on beyond the NMOS block
-set xport [expr {$tap3 + 5.2}]
+set xport [expr {$xvd + 4.0}]
 foreach {n x1 x2} [list \
-        x $xx $tr(x0)  y $yx $tr(y0)  b $xin $tr(b)  a $xin $tr(a)  xr $xin $tr(xr6) \
-        vc $tr(vc) [expr {max($xport, $xvcg)}]  vpc $tr(vpc) [expr {max($xport, $xvpc)}] \
-        vp $tr(vp) [expr {max($xport, $xvp)}]  vsk $tr(vsk6) [expr {max($xport, $xvsk)}] \
-        gm $tr(gm6) $xgm  vn $tr(vn) $tr(vn6)] {
+        x $xx $tr(x2)  y $yx $tr(y2)  b $xin $tr(b)  a $xin $tr(a) \
+        xr $xin $tr(xr6)  vc $tr(vc) $xport  vpc $tr(vpc) [expr {max($xport, $xvpc)}] \
+        vp $tr(vp) $xf0  vsk $tr(vsk6) [expr {max($xport, $xvsk)}]  gm $tr(gm6) $xgm  vpf $xvd $xfn] {
     m2h $x1 $x2 $lane($n)
 }
-foreach n {a b vc vp vpc vn} { v2 $tr($n) $lane($n); track_at $tr($n) $lane($n) }
+foreach n {a b vc vp vpc} { v2 $tr($n) $lane($n); track_at $tr($n) $lane($n) }
 track_at $tr(vpcp) $lane(vpc)
 v2 $tr(vpcp) $lane(vpc)
 foreach n {a b xr} { v2 $xin $lane($n) }
@@ -909,26 +841,13 @@ v2 $yx $lane(y)
 m3h $xin $tr(VREF) $yvref
 track_at $tr(VREF) $yvref
 
-# MIMs in the top right corner: CC (g over VDD) above CD (d1h over VSS)
+# MIM in the top right corner: top plate g, bottom plate VDD
 select cell CC
 set xm [expr {$W - 5.5 - $cw / 2.0}]
 set ym [expr {$H - 5.5 - $ch / 2.0}]
 move to [um [expr {$xm - $cw / 2.0}]]um [um [expr {$ym - $ch / 2.0}]]um
 rect metal3 [expr {$xm + $cw / 2.0 - 0.5}] [expr {$ym - 0.5}] [expr {$W - 0.6}] [expr {$ym + 0.5}]
 v2 [expr {$W - 1.0}] $ym
-select cell CD
-set xd [expr {$W - 5.5 - $dw / 2.0}]
-set yd [expr {$ym - $ch / 2.0 - 2.0 - $dh / 2.0}]
-move to [um [expr {$xd - $dw / 2.0}]]um [um [expr {$yd - $dh / 2.0}]]um
-rect metal3 [expr {$xd + $dw / 2.0 - 0.5}] [expr {$yd - 0.5}] [expr {$W - 3.4}] [expr {$yd + 0.5}]
-v2 [expr {$W - 4.0}] $yd
-v1 [expr {$W - 4.0}] $yd
-
-# d1h: over the block to the follower, down its riser to DC, across to CD's top plate
-m3h $tr(d1h) $xdr $yd1h
-m3v $xdr $ym0 $yd1h
-v3 $xdr $yd
-hwire metal4 $xdr [expr {$xd - $dw / 2.0 + 1.0}] $yd 0.6
 
 # g: the tap copy's drain over the NMOS block to MC2 and the top plate
 set xg [expr {$xm - $cw / 2.0 - 1.5}]
@@ -963,19 +882,16 @@ label_on vp metal2 $xport $lane(vp) 1
 label_on vpc metal2 $xport $lane(vpc) 1
 label_on g metal4 $xg $yg 1
 label_on gate metal2 $xMG $ygate 1
-label_on vn metal2 [expr {$xN1 + 2.0}] $lane(vn) 1
+label_on vn metal3 [expr {$tr(vn) + 1.5}] $yvn 1
 label_on vc metal2 $xport $lane(vc) 1
 label_on vsk metal2 $xport $lane(vsk) 1
-label_on d1l metal2 $xK [expr {($yK + [ry DH 0]) / 2.0}] 1
-
-# d1h named for the benches' initial conditions, not a port
-label_on d1h metal3 [expr {$tr(d1h) + 1.5}] $yd1h
+label_on vpf metal2 [expr {$xvd + 2.0}] $lane(vpf) 1
 
 puts "OUTLINE $W x $H um"
 
 # save into the current folder: this cell and the generated ones.
 # writeall would also rewrite the kit's PNP cell in place.
-foreach c [concat [list $rdef $cdef $ddef] $gendefs cuarta_core] {
+foreach c [concat [list $rdef $fdef $cdef] $gendefs cuarta_core] {
     load $c
     save $c
 }

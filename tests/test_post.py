@@ -3,9 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from pathlib import Path
-
-from cuarta import follower, measure, post
+from cuarta import measure, post
 
 
 def record_text(*lines):
@@ -280,46 +278,23 @@ def test_stab_prints_nothing_for_a_regenerative_or_weak_loop(tmp_path, gain):
     # T = -1.5 (regenerative) and T = 5 (below the gain of 10): no figure, so the row fails as unmeasured
     write_tian(tmp_path, gain)
     text = record_text("cuarta vref 0.91 iref 4.1e-06 idd -2.3e-05", "cuarta op_vref 0.91")
-    lines = post.stab(tmp_path, text, simulate=ran)
+    lines = post.stab(tmp_path, text)
     assert lines and not any("=" in line for line in lines)
 
 
-def write_loop(folder, dc_gain, poles, names=("stab_tian_v.txt", "stab_tian_i.txt")):
-    """A break's two AC runs for T = dc_gain / prod(1 + j f / pole), through equal probe conductances."""
-    frequency = np.logspace(0, 8, 161)
-    runs = {name: [] for name in names}
+def write_single_pole_loop(folder, dc_gain, pole):
+    """The stab bench's two AC runs for T = dc_gain / (1 + j f / pole), through equal probe conductances."""
+    frequency = np.logspace(0, 7, 71)
+    runs = {"stab_tian_v.txt": [], "stab_tian_i.txt": []}
     for value in frequency:
-        gain = dc_gain * 2e-6 / np.prod([1 + 1j * value / pole for pole in poles])
+        gain = dc_gain * 2e-6 / (1 + 1j * value / pole)
         matrix = np.array([[1, -1, 0], [1e-6, gain, 1], [0, 1e-6, -1]], complex)
         vx1, _, i1 = np.linalg.solve(matrix, [1, 0, 0])
         vx2, _, i2 = np.linalg.solve(matrix, [0, 0, 1])
-        runs[names[0]].append([value, vx1.real, vx1.imag, value, i1.real, i1.imag])
-        runs[names[1]].append([value, vx2.real, vx2.imag, value, i2.real, i2.imag])
+        runs["stab_tian_v.txt"].append([value, vx1.real, vx1.imag, value, i1.real, i1.imag])
+        runs["stab_tian_i.txt"].append([value, vx2.real, vx2.imag, value, i2.real, i2.imag])
     for name, rows in runs.items():
-        np.savetxt(Path(folder) / name, np.array(rows))
-
-
-def write_single_pole_loop(folder, dc_gain, pole):
-    write_loop(folder, dc_gain, [pole])
-
-
-def two_pole_answer(dc_gain, first, second):
-    """Crossover and margin of dc_gain / ((1 + j f / first)(1 + j f / second)), from |T| = 1 solved in f squared."""
-    a, b, c = 1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - dc_gain ** 2
-    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    return crossover, 180 - math.degrees(math.atan(crossover / first) + math.atan(crossover / second))
-
-
-def write_follower(folder, dc_gain, poles, op_vref=0.91):
-    """The follower copy's folder as cuarta.follower leaves it: its two AC runs and its log."""
-    work = Path(folder) / follower.FOLDER
-    work.mkdir(exist_ok=True)
-    write_loop(work, dc_gain, poles, follower.RUNS)
-    (work / follower.LOG).write_text(record_text(f"cuarta op_vref {op_vref}"))
-
-
-def ran(folder):
-    return None
+        np.savetxt(folder / name, np.array(rows))
 
 
 def kick_records(tau):
@@ -333,11 +308,10 @@ def kick_records(tau):
 @pytest.mark.parametrize("tau", [1.2e-6, 4.8e-6])
 def test_stab_prints_margins_ringing_and_the_kick_tail(tmp_path, tau):
     write_single_pole_loop(tmp_path, 1000, 100)
-    write_follower(tmp_path, 1000, [1e3, 2e6])
     time, gain_node, vref = kick_records(tau)
     write_wave(tmp_path / "stab_kick.txt", time, gain_node, vref)
     text = record_text("cuarta vref 0.91 iref 4.1e-06 idd -2.3e-05", "cuarta op_vref 0.91")
-    figures = measure.read_values("\n".join(post.stab(tmp_path, text, simulate=ran)))
+    figures = measure.read_values("\n".join(post.stab(tmp_path, text)))
     assert figures["loop_gain"] == [pytest.approx(1000, rel=1e-3)]
     assert figures["crossover_khz"] == [pytest.approx(100, rel=0.02)]
     assert figures["phase_margin_deg"] == [pytest.approx(90.06, abs=0.2)]
@@ -351,79 +325,4 @@ def test_stab_refuses_a_kick_record_without_vref(tmp_path):
     write_wave(tmp_path / "stab_kick.txt", time, gain_node)
     text = record_text("cuarta vref 0.91 iref 4.1e-06 idd -2.3e-05", "cuarta op_vref 0.91")
     with pytest.raises(ValueError):
-        post.stab(tmp_path, text, simulate=ran)
-
-
-# the follower loop's break, beside the g/gate break
-
-STAB_TEXT = record_text("cuarta vref 0.91 iref 4.1e-06 idd -2.3e-05", "cuarta op_vref 0.91")
-
-
-def stab_folder(folder, outer, inner):
-    """A stab run with the g/gate loop's (dc_gain, poles) outer and the follower copy's inner."""
-    write_loop(folder, *outer)
-    write_follower(folder, *inner)
-    time, gain_node, vref = kick_records(2e-6)
-    write_wave(Path(folder) / "stab_kick.txt", time, gain_node, vref)
-
-
-@pytest.mark.parametrize("swapped", [False, True])
-def test_stab_keeps_each_loop_to_its_own_figures(tmp_path, swapped):
-    # a single pole (90 degrees at 100 kHz) and two poles (about 66 degrees near 0.9 MHz), in both orders
-    single, double = (1000, [100]), (1000, [1e3, 2e6])
-    outer, inner = (double, single) if swapped else (single, double)
-    stab_folder(tmp_path, outer, inner)
-    figures = measure.read_values("\n".join(post.stab(tmp_path, STAB_TEXT, simulate=ran)))
-    crossover, margin = two_pole_answer(1000, 1e3, 2e6)
-    expected = {"": (100e3, 90.06), "follower_": (crossover, margin)}
-    if swapped:
-        expected = {"": expected["follower_"], "follower_": expected[""]}
-    for prefix, (khz, degrees) in expected.items():
-        assert figures[f"{prefix}loop_gain"] == [pytest.approx(1000, rel=1e-3)]
-        assert figures[f"{prefix}crossover_khz"] == [pytest.approx(khz / 1e3, rel=0.02)]
-        assert figures[f"{prefix}phase_margin_deg"] == [pytest.approx(degrees, abs=0.3)]
-
-
-def test_two_pole_answer_is_the_textbook_one():
-    crossover, margin = two_pole_answer(1000, 1e3, 2e6)
-    assert 0.8e6 < crossover < 1e6 and 60 < margin < 70
-
-
-def test_stab_refuses_a_missing_follower_copy(tmp_path):
-    stab_folder(tmp_path, (1000, [100]), (1000, [1e3, 2e6]))
-    (tmp_path / follower.FOLDER / follower.RUNS[1]).unlink()
-    with pytest.raises(ValueError):
-        post.stab(tmp_path, STAB_TEXT, simulate=ran)
-    (tmp_path / follower.FOLDER / follower.LOG).unlink()
-    with pytest.raises(ValueError):
-        post.stab(tmp_path, STAB_TEXT, simulate=ran)
-
-
-def test_stab_refuses_a_garbled_follower_run(tmp_path):
-    stab_folder(tmp_path, (1000, [100]), (1000, [1e3, 2e6]))
-    (tmp_path / follower.FOLDER / follower.RUNS[0]).write_text("1 0.5 0\n2 garbled 0\n")
-    with pytest.raises(ValueError):
-        post.stab(tmp_path, STAB_TEXT, simulate=ran)
-
-
-def test_stab_refuses_a_copy_at_another_operating_point(tmp_path):
-    # 1 mV of VREF means the copy is not the bench's circuit
-    stab_folder(tmp_path, (1000, [100]), (1000, [1e3, 2e6]))
-    write_follower(tmp_path, 1000, [1e3, 2e6], op_vref=0.911)
-    with pytest.raises(ValueError):
-        post.stab(tmp_path, STAB_TEXT, simulate=ran)
-
-
-def test_stab_names_a_core_it_cannot_break(tmp_path):
-    # an extracted core has no XLV: the g/gate figures stay, the follower's are absent, so its row is unmeasured
-    stab_folder(tmp_path, (1000, [100]), (1000, [1e3, 2e6]))
-    lines = post.stab(tmp_path, STAB_TEXT, simulate=lambda folder: "no device XLV")
-    figures = measure.read_values("\n".join(lines))
-    assert "phase_margin_deg" in figures and not any(name.startswith("follower_") for name in figures)
-    assert any("follower loop not measured" in line for line in lines)
-
-
-def test_stab_prints_no_follower_figure_for_a_regenerative_follower(tmp_path):
-    stab_folder(tmp_path, (1000, [100]), (-3, [1e3]))
-    figures = measure.read_values("\n".join(post.stab(tmp_path, STAB_TEXT, simulate=ran)))
-    assert "phase_margin_deg" in figures and "follower_phase_margin_deg" not in figures
+        post.stab(tmp_path, text)

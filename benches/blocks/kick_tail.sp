@@ -1,8 +1,8 @@
 kick_tail: the core loop kicked by a small current step out of vp, VREF, g, vn and the core current recorded
 .include ../../cells/cuarta.spice
 .include ../fixture.spice
-XCORE VDD 0 VREF vp vpc g g vn vc vsk d1l cuarta_core
-XSTART VDD 0 en_buf vp vpc g vn d1l cuarta_startup
+XCORE VDD 0 VREF vp vpc vpf g g vn vc vsk cuarta_core
+XSTART VDD 0 en_buf vp vpc vpf g vn cuarta_startup
 XTRIM VDD 0 vp vpt vnt TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE iout cuarta_trim
 XPD VDD 0 EN en_buf enb_buf vp g vpt vn vc vsk vnt VREF iout IREF cuarta_pd
 .param vdd=1.8 code=16 rng=1 kick=100n maxstep=10n tol=1e-4

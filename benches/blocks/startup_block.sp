@@ -7,18 +7,18 @@ startup_block: the core's PNP-off range, cuarta_startup's release and re-arm lev
 .param part=1 vp_start=0 sense_start=0 pull_start=0
 VLEVEL vdd_level 0 {vdd}
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../cells/cuarta_core.spice
-.include ../../cells/cuarta_startup.spice
-.include ../../cells/cuarta_trim.spice
-.include ../../cells/cuarta_pd.spice
-.include ../../cells/cuarta.spice
+.include /work/main/cells/cuarta_core.spice
+.include /work/main/cells/cuarta_startup.spice
+.include /work/main/cells/cuarta_trim.spice
+.include /work/main/cells/cuarta_pd.spice
+.include /work/main/cells/cuarta.spice
 
 * part 1: vp forced, g held near its working level, two core units as the meter of I
 * A negative i(VGH) means MN2 draws more than the y copy gives, so the closed loop would raise I.
 VDDB vddb 0 {vdd*(part==1)}
 VPF vpf 0 {vdd}
 VGH g_b 0 {(vdd-0.71)*(part==1)}
-XBRK vddb 0 vref_b vpf vpc_b g_b g_b vn_b vc_b vsk_b d1l_b cuarta_core
+XBRK vddb 0 vref_b vpf vpc_b vpff_b g_b g_b vn_b vc_b vsk_b cuarta_core
 XUB1 meter_b vpf vddb cuarta_core_selfcascode
 XUB2 meter_b vpf vddb cuarta_core_selfcascode
 VIB meter_b 0 0.6
@@ -28,19 +28,17 @@ VDDL vddl 0 {vdd*(part==2)}
 VDDLM vddl_meter 0 {vdd*(part==2)}
 VENL enl 0 {vdd*(part==2)}
 VPL vpl 0 PWL(0 {vdd} 20u {vdd} 1020u {vdd-1.05} 2020u {vdd})
-* the cascode gate, g, vn and d1l of the core stand as sources, which also take the start-up's pulls
+* the cascode gate, g and vn of the core stand as sources, which also take the start-up's pulls
 VPCL vpcl 0 {vdd*(part==2)-1.05*(part==2)}
 VGL gl 0 {(vdd-0.71)*(part==2)}
 VNL vnl 0 {0.75*(part==2)}
-* d1l well below vn, where the replica of MF sees vn locked at every corner
-VDL d1ll 0 {0.1*(part==2)}
-XLV vddl 0 enl vpl vpcl gl vnl d1ll cuarta_startup
+XLV vddl 0 enl vpl vpcl vpl gl vnl cuarta_startup
 XUL1 meter_l vpl vddl_meter cuarta_core_selfcascode
 XUL2 meter_l vpl vddl_meter cuarta_core_selfcascode
 VIL meter_l 0 0.6
 
 * part 3: the macro in the bench fixture
-.include ../fixture.spice
+.include /work/main/benches/fixture.spice
 Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE VREF IREF cuarta
 .ic v(xdut.vp)={vp_start} v(xdut.xstart.sense)={sense_start} v(xdut.xstart.pull)={pull_start}
 
@@ -62,7 +60,7 @@ set sweep_stop = "$&vstop"
 foreach mismatch 1 2 3 4
   reset
   alter @vsup[pwl] = [ 0 0 1 0 ]
-  let dv0 = @m.xbrk.xmn2a.msky130_fd_pr__nfet_01v8[delvto]
+  let dv0 = @m.xbrk.xmn2.msky130_fd_pr__nfet_01v8[delvto]
   let body = @r.xbrk.xr3b3.xr.x0.rbody[resistance]
   let head = @r.xbrk.xr3b3.xr.x0.rhead[resistance]
   let length0 = @r.xbrk.xr3b3.xr.x0.rbody[l]*1e6
@@ -72,19 +70,16 @@ foreach mismatch 1 2 3 4
   if $mismatch = 2
     set name = review
     alter @r.xbrk.xr3b3.xr.x0.rbody[l] = length3
-    alter @m.xbrk.xmn2a.msky130_fd_pr__nfet_01v8[delvto] = dv0-0.2m
-    alter @m.xbrk.xmn2b.msky130_fd_pr__nfet_01v8[delvto] = dv0-0.2m
+    alter @m.xbrk.xmn2.msky130_fd_pr__nfet_01v8[delvto] = dv0-0.2m
   end
   if $mismatch = 3
     set name = review_mn2_weak
     alter @r.xbrk.xr3b3.xr.x0.rbody[l] = length3
-    alter @m.xbrk.xmn2a.msky130_fd_pr__nfet_01v8[delvto] = dv0+0.2m
-    alter @m.xbrk.xmn2b.msky130_fd_pr__nfet_01v8[delvto] = dv0+0.2m
+    alter @m.xbrk.xmn2.msky130_fd_pr__nfet_01v8[delvto] = dv0+0.2m
   end
   if $mismatch = 4
     set name = mn2_weak_1mv
-    alter @m.xbrk.xmn2a.msky130_fd_pr__nfet_01v8[delvto] = dv0+1m
-    alter @m.xbrk.xmn2b.msky130_fd_pr__nfet_01v8[delvto] = dv0+1m
+    alter @m.xbrk.xmn2.msky130_fd_pr__nfet_01v8[delvto] = dv0+1m
   end
   dc VPF $sweep_start $sweep_stop -2m
   let icore = i(VIB)
@@ -116,8 +111,6 @@ end
 alterparam part=2
 reset
 alter @vsup[pwl] = [ 0 0 1 0 ]
-* The timer is stopped, so that the pull lets go at the level and not every 7 us on the way down.
-alter @m.xlv.xtc.msky130_fd_pr__pfet_01v8_lvt[delvto] = -1
 tran 0.5u 2020u
 meas tran release find i(VIL) when v(xlv.pull)=$&vhalf fall=1
 meas tran rearm find i(VIL) when v(xlv.pull)=$&vhalf rise=last
@@ -172,14 +165,13 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12
   reset
 
   * alter after reset, since reset restores every altered value
-  let dv0 = @m.xdut.xcore.xmn2a.msky130_fd_pr__nfet_01v8[delvto]
+  let dv0 = @m.xdut.xcore.xmn2.msky130_fd_pr__nfet_01v8[delvto]
   let body = @r.xdut.xcore.xr3b3.xr.x0.rbody[resistance]
   let head = @r.xdut.xcore.xr3b3.xr.x0.rhead[resistance]
   let length0 = @r.xdut.xcore.xr3b3.xr.x0.rbody[l]*1e6
   let length3 = length0*(1+0.002*21*(body+head)/body)
   alter @r.xdut.xcore.xr3b3.xr.x0.rbody[l] = length3
-  alter @m.xdut.xcore.xmn2a.msky130_fd_pr__nfet_01v8[delvto] = dv0-0.2m
-  alter @m.xdut.xcore.xmn2b.msky130_fd_pr__nfet_01v8[delvto] = dv0-0.2m
+  alter @m.xdut.xcore.xmn2.msky130_fd_pr__nfet_01v8[delvto] = dv0-0.2m
 
   if $case = 2
     set name = en_toggle

@@ -111,9 +111,16 @@ peaks of 1.07 at most at the nine corner and supply points (schematic, bench `ca
 reached MF through a level shift, and was built into the macro with the core redrawn (commit 91ce6e0). Its
 whole sign-off run (extracted core, not checked at half the step) woke within 17.4 us at every corner and supply, peaked at 1.15 and met the re-wake row, but
 failed VREF's TC (wake-ups still running when the bench read VREF), PSRR at ff (23.7 dB) and both spread
-rows (3.0%), so the macro keeps the old core. The design failure notes give both attempts. The IREF spread passes its 20-sample row by
-less than its own sampling noise, since 100 samples give 2.54% (`make spread` at commit 254c877, extracted
-core).
+rows (3.0%), so the macro keeps the old core. The design failure notes give both attempts. A seventh
+attempt (commit f3c7724) mended the follower core's supply rejection (47.3 dB at ff on the schematic) and
+found where its spread comes from, but its follower loop has only 24 to 39 degrees of phase margin, and
+the repairs that add margin slow the gain loop, so it is not in the macro either. The IREF spread passes
+its 20-sample row by less than its own sampling noise, since 100 samples give 2.54% (`make spread` at
+commit 254c877, extracted core).
+
+Over 100 mismatch samples at tt and 1.8 V the macro's start-up let go in every sample. Seventeen samples
+woke later than 12 us and one, at 20.82 us, later than 20 us (`make wake-hundred` at commit 2f8d1d6,
+extracted core, the worst sample checked at half the step).
 
 The drawn core passes DRC (Magic's full rules and the kit's KLayout deck) and LVS in
 `signoff/cuarta_core.toml`, whose two planted faults (one Q2 emitter open, Q2 of seven units) are caught.
