@@ -272,7 +272,7 @@ and the review of the six attempts on the wake-up added W12 to W21. Where a cove
      - The seventh attempt's pull is VEB over a poly resistor through a replica of MG, so it no longer
        follows VDD, and its nine points woke in 2.1 to 12.1 us on the schematic. ff at 70 C stays the
        slowest, because VEB over R falls with temperature and the pull holds the core about 24% low there.
-       Not in the macro.
+       Not in the macro, and it fails the start bench from partial core currents and a 1 ms supply ramp.
      - wake at every corner and supply; ``make wake-split``
    * - W20
      - No bench measured the follower loop.

@@ -628,9 +628,10 @@ The follower's seventh attempt: its supply rejection repaired, its follower loop
 
 The seventh attempt took the sixth attempt's follower core and worked through the review's findings W12 to W21
 on it. It is commit f3c7724, with the core redrawn and its own start-up, and it was not built into the macro,
-because its follower loop has 24 to 39 degrees of margin and the repairs that add margin slow the gain loop.
-The macro keeps the old core and start-up. Unless a run is named as extracted, every figure below is from the
-schematic, read with signoff's own start-up file for ngspice (see the end of this entry).
+because its follower loop has 24 to 39 degrees of margin, the repairs that add margin slow the gain loop, and
+its start-up fails the start bench. The macro keeps the old core and start-up. Unless a run is named as
+extracted, every figure below is from the schematic, read with signoff's own start-up file for ngspice (see
+the end of this entry).
 
 Supply rejection. By hand at ff, 70 C and 1.62 V, d1h = vn - VSG(MF) + VGS(XLV) = 0.855 - 0.30 + 0.47 = 1.02
 V, while the x copy's cascode needs d1h below about 1.0 V. A native NMOS for XLV (nfet_05v0_nvt, W 2 L 4) has
@@ -720,6 +721,20 @@ and 99 of them woke within 11.4 us. The 100th, sample 74, never settled, because
 spread below). The first 39 of 100 samples at ss and 1.62 V gave 4 later than 12 us and none later than 20 us,
 worst 13.9 us (wake bench with ``--samples 100``, schematic). One wake figure, ff at 1.62 V, moved by less
 than 0.01 us at half the step. The start-up's own failures on the way are in the next entry.
+
+The whole sign-off run of the attempt (``signoff run signoff/cuarta.toml`` on the design of commit f3c7724,
+extracted core, six cores) was stopped after 50 minutes, before its trim, model, rewake, stab and forced
+benches and its spread samples had run, so the rows below are the only ones it judged. On the extracted
+core the nine points woke in 6.8 to 12.3 us with peaks of 1.07 at most, and the 60 runs at ss over 20
+samples within 15.4 us (peaks up to 1.13), where the old core reaches 21.8 us. VREF's TC was 7.1, 16.4 and
+6.9 ppm/C at tt, ss and ff, and 64.6 ppm/C at worst over 20 samples at tt. PSRR at 1.62 V read 47.0, 46.4
+and 41.6 dB at tt, ss and ff, and the active supply current 20.9 uA at tt and 24.2 uA at ff. The start
+bench failed, so the attempt fails a locked row that the old core meets. From partial core currents of
+0.55 and 0.75 uA VREF ended at 0.12 and 0.49 V at ff, and after a supply ramp of 1 ms at 0.07 V. At tt,
+sample 3 ended at 0.07 to 0.19 V from 0.55 and 0.65 uA and after the slow ramp. The new start-up lets go
+once and re-arms only when I falls below its re-arm level. Why it does not restart a core parked at these
+currents, or one whose supply ramp outlasts its timer, was not analysed, and its re-arm path is the first
+place to look.
 
 Spread. Each device group's share was found by muting the mismatch of every other group. The kit divides each
 device's mismatch by the square root of w l mult and uses mult for nothing else, so a mult of 1e12 mutes a
