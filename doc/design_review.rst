@@ -264,7 +264,8 @@ and the review of the six attempts on the wake-up added W12 to W21. Where a cove
      - A headroom rule alone passes a core that fails PSRR.
      - medium
      - The ripple is budgeted per path by feeding each group of copies from a quiet supply with its VSG
-       kept. On the seventh core at ff the x copy alone gives 50.5 dB and the VREF copies alone 54.7 dB.
+       kept. On the seventh core at ff the core reads 50.5 dB with the x copy quiet and 54.7 dB with the
+       VREF copies quiet, so the x copy's path meets 52 dB and the VREF copies' path does not.
      - psrr_1k; the substitution record in ``doc/failures.rst`` (the follower's seventh attempt)
    * - W19
      - The release's pull follows VDD, so the wake-up cascade does not close at ss, 0 C and 1.62 V.

@@ -643,8 +643,9 @@ both corners, so every PMOS cascode went from W 8 L 1 to W 12 L 2 for a higher i
 (``signoff sim signoff/cuarta.toml psrr --corner tt,ss,ff --schematic``) then reads 54.5, 52.8 and 47.3 dB at
 tt, ss and ff. Raising vpc to give the cascodes more room made it worse (20.7 dB at ff with XPPC at W 2 L 6),
 because the lower devices then leave saturation. Fed from a quiet copy of VDD with their VSG kept (an AC
-analysis at ff, 1.62 V), the x copy alone gives 50.5 dB, the VREF copies alone 54.7 dB and both 51.8 dB, so
-the review's budget of 52 dB for each path is met by the VREF copies only.
+analysis at ff, 1.62 V), the core reads 50.5 dB with the x copy quiet, 54.7 dB with the VREF copies quiet
+and 51.8 dB with both. What is left with the VREF copies quiet is mostly the x copy's path, so the x copy
+meets the review's budget of 52 dB for each path and the VREF copies, near 50.5 dB, do not.
 
 .. list-table:: Headroom of the cascoded copies, |VDS| over VDSAT, seventh core at 1.62 V (.op, schematic)
    :header-rows: 1
