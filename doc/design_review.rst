@@ -271,7 +271,7 @@ and the review of the six attempts on the wake-up added W12 to W21. Where a cove
      - The release's pull follows VDD, so the wake-up cascade does not close at ss, 0 C and 1.62 V.
      - high
      - The seventh attempt's pull is VEB over a poly resistor through a replica of MG, so it no longer
-       follows VDD, and its nine points woke in 2.1 to 12.1 us on the schematic. ff at 70 C stays the
+       follows VDD, and its nine points woke in 2.1 to 12.1 us on the schematic (not checked at half the step). ff at 70 C stays the
        slowest, because VEB over R falls with temperature and the pull holds the core about 24% low there.
        Not in the macro, and it fails the start bench from partial core currents and a 1 ms supply ramp.
      - wake at every corner and supply; ``make wake-split``

@@ -717,7 +717,7 @@ through a differential pair, decides through Schmitt inverters and a release lat
 go exactly once, releases a core that never locks after a timer, and re-arms only on EN low or a core current
 well below the release level. It draws 0.28 uA after the release. On the seventh core the nine corner and
 supply points woke in 2.1 to 12.1 us with peaks of 1.05 at most (the same wake command, schematic, 100 ns
-step). On the earlier cut of the core (commit 9b83383), 100 samples at tt and 1.8 V gave no start-up holding,
+step, not checked at half the step). On the earlier cut of the core (commit 9b83383), 100 samples at tt and 1.8 V gave no start-up holding,
 and 99 of them woke within 11.4 us. The 100th, sample 74, never settled, because its MN3 was cut off (the
 spread below). The first 39 of 100 samples at ss and 1.62 V gave 4 later than 12 us and none later than 20 us,
 worst 13.9 us (wake bench with ``--samples 100``, schematic). One wake figure, ff at 1.62 V, moved by less
@@ -727,7 +727,8 @@ The whole sign-off run of the attempt (``signoff run signoff/cuarta.toml`` on th
 extracted core, six cores) was stopped after 50 minutes, before its trim, model, rewake, stab and forced
 benches and its spread samples had run, so the rows below are the only ones it judged. On the extracted
 core the nine points woke in 6.8 to 12.3 us with peaks of 1.07 at most, and the 60 runs at ss over 20
-samples within 15.4 us (peaks up to 1.13), where the old core reaches 21.8 us. VREF's TC was 7.1, 16.4 and
+samples within 15.4 us (peaks up to 1.13), where the old core reaches 21.8 us (100 ns step, none of these
+checked at half the step). VREF's TC was 7.1, 16.4 and
 6.9 ppm/C at tt, ss and ff, and 64.6 ppm/C at worst over 20 samples at tt. PSRR at 1.62 V read 47.0, 46.4
 and 41.6 dB at tt, ss and ff, and the active supply current 20.9 uA at tt and 24.2 uA at ff. The start
 bench failed, so the attempt fails a locked row that the old core meets. From partial core currents of

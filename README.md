@@ -113,7 +113,7 @@ whole sign-off run (extracted core, not checked at half the step) woke within 17
 failed VREF's TC (wake-ups still running when the bench read VREF), PSRR at ff (23.7 dB) and both spread
 rows (3.0%), so the macro keeps the old core. The design failure notes give both attempts. A seventh
 attempt (commit f3c7724) mended the follower core's supply rejection (47.3 dB at ff on the schematic) and
-found where its spread comes from, and with its new start-up it woke within 15.4 us over the 20 samples
+found where its spread comes from, and with its new start-up it woke within 15.4 us (not checked at half the step) over the 20 samples
 at ss on its extracted core. But its follower loop has only 24 to 39 degrees of phase margin, the repairs
 that add margin slow the gain loop, and its start-up does not restart a core from partial currents or a
 slow supply ramp, so it is not in the macro either. The IREF spread passes
