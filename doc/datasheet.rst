@@ -176,14 +176,14 @@ model, at the corner's own supply and temperature.
      - %
      - 5
    * - IREF temperature coefficient after trim, 1 uA
-     - box method, 0 to 70 C
+     - box method over 0, 27 and 70 C only, and IREF peaks between those points
      - 53.5 (tt)
      - 53.5
      - 66.9 (ff)
      - ppm/C
      - 150
    * - IREF temperature coefficient after trim, 4 uA
-     - box method, 0 to 70 C
+     - box method over 0, 27 and 70 C only, and IREF peaks between those points
      - 55.8 (tt)
      - 55.8
      - 71.8 (ff)

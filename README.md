@@ -71,8 +71,8 @@ minimum, typical and maximum, and its curves. Open items are listed with their r
 | VREF temperature coefficient, 0 to 70 C | 75 ppm/C (stretch 45) | 45.6 ppm/C | ff | met (stretch missed) |
 | the same, mismatch | 75 ppm/C | 63.2 ppm/C | tt sample 20 | met |
 | VREF rejection at 1 kHz, 1.62 V | 40 dB | 43.7 dB | ff | met |
-| IREF temperature coefficient after trim, 1 uA | 150 ppm/C | 66.9 ppm/C | ff | met |
-| IREF temperature coefficient after trim, 4 uA | 150 ppm/C | 71.8 ppm/C | ff | met |
+| IREF temperature coefficient after trim, 1 uA, box over 0, 27 and 70 C only (IREF peaks between those points) | 150 ppm/C | 66.9 ppm/C | ff | met |
+| IREF temperature coefficient after trim, 4 uA, box over 0, 27 and 70 C only (IREF peaks between those points) | 150 ppm/C | 71.8 ppm/C | ff | met |
 | IREF error after trim, supply and temperature | 5% | 1.03% | ff | met |
 | the same, mismatch at tt, ss and ff | 5% | 1.58% | ff sample 10 | met |
 | IREF error at code 16 before trim (reported) | none | 3.5% (tt) to 20.5% | | reported |
