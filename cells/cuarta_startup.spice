@@ -20,17 +20,13 @@ X4 n3 b vss cuarta_startup_string4
 .ends
 
 * copy of the core's PMOS unit (cuarta_core_selfcascode, W 4 L 16 under W 16 L 2) at half its W/L, carries I/4
-* When the unit changes, both copies must follow it.
+* When the unit changes, this copy and the sense copy must follow it.
+* Two L 8 in series for the L 16, so that the cell keeps its device count and the blocks after it in the
+* netlist keep their mismatch draws.
 .subckt cuarta_startup_quarter d g s
-XA m g s s sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA1 m1 g s s sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA2 m g m1 s sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB d g m s sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-.ends
-
-* the same at an eighth, carries I/16 (only its log enters the threshold, so W 1 is fine)
-.subckt cuarta_startup_sixteenth d g s
-XA1 m0 g s s sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA2 m g m0 s sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB d g m s sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
 .subckt cuarta_startup VDD VSS en vp vpc vpf g vn
@@ -39,17 +35,19 @@ XB d g m s sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIEP enable_b en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIEN enable_b en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* reference branch: gate sits one VGS above the emitter of a pnp at I/16
-XP1 gate vp VDD cuarta_startup_sixteenth
+* reference branch: gate sits one VGS above the emitter of a pnp at I/4
+* gate must reach its level before the sense copy can outrun M2. At I/16 with M2 at W 8 it took 1 to 2 us,
+* sense won that race when warm, and the pull let go at a third of the working current (70 C).
+XP1 gate vp VDD cuarta_startup_quarter
 XM1 gate gate emitter VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQS VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* threshold branch: M2 at M1's current density, so sense rises once I*RS/4 passes VEB
+* threshold branch: M2 at M1's current density and small, so sense rises once I*RS/4 passes VEB
 * I/4 into about 2.6 Mohm, with M2 at L 1, keeps the comparison close behind vp. With I/8 into
 * 5.4 Mohm and M2 at L 2 it lagged by about 0.5 us and let I reach 2 uA before the pull let go.
 XP2A sensem vp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP2C sense vpc sensem VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 sense gate degen VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2 sense gate degen VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRS1 degen rs1 VSS cuarta_startup_string16
 XRS2 rs1 rs2 VSS cuarta_startup_string4
 XRS3 rs2 rs3 VSS cuarta_startup_string4
