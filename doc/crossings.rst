@@ -100,9 +100,9 @@ nominal. Scaled from these runs, that puts the low- and high-resistance crossing
 span on each side. The crossings were not run again after that change.
 
 The wake bench was later given a 100 ns step and a relative tolerance of 1e-5, since its old 50 ns step at
-the default tolerance read some wake-ups several microseconds low. Run again with it at the four crossings
-(``signoff sim doc/crossings/crossings.toml wake`` with the four corners, benches of commit 2a9e009,
-extracted core), VREF within 1% takes 17.4, 13.0, 23.7 and 19.2 us and IREF within 2% 14.2, 10.5, 19.2 and
-15.7 us at ff hot with low supply, ss cold with low resistors, ff hot with high resistors and ss cold with
-high supply. VREF peaks at 1.65 times its final value at ss cold with high supply and 1.13 at ss cold with
-low resistors. The ff case with high resistors stays open at 23.7 us.
+the default tolerance read some wake-ups several microseconds low. With the start-up's reference branch of
+commit 766a550 (``signoff sim doc/crossings/crossings.toml wake`` at that commit, extracted core), VREF
+within 1% takes 17.7, 7.3, 23.2 and 19.3 us and IREF within 2% 14.5, 7.8, 18.8 and 15.7 us at ff hot with
+low supply, ss cold with low resistors, ff hot with high resistors and ss cold with high supply, and
+halving the step moves none by more than 0.6%. VREF peaks at 1.64 times its final value at ss cold with
+high supply and 1.04 at ss cold with low resistors. The ff case with high resistors stays open at 23.2 us.

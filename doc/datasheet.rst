@@ -4,7 +4,8 @@ cuarta-ref datasheet
 cuarta-ref is a voltage and current reference for SKY130 sensor chips that sleep between samples. One
 opamp-less bandgap core gives a reference voltage VREF near 0.91 V and, through a five-bit trim array, a
 reference current IREF of 1 uA or 4 uA. With EN low the macro draws a few nA. After EN rises, both outputs
-are within their bands in 20 us or less at every sign-off corner and supply.
+are within their bands in 20 us or less at every sign-off corner and supply. When warm the wake-up of VREF
+fails 20 us at tt and 1.95 V and at ss at 1.8 and 1.95 V, by up to 4.2 us (below).
 
 How it works
 ------------
@@ -22,7 +23,7 @@ core loop.
 The trim array copies the core current into 56 base units plus TRIM[4:0] binary units, each unit 1/72 of
 the code 16 current, and sources IREF through pass switches into the next stage's diode. RANGE selects
 1 uA or 4 uA by switching the array's diode and bias legs. A level-sensitive start-up pulls the loop's slow
-nodes to their working levels while the core current is below its release level (0.76 to 0.84 uA over
+nodes to their working levels while the core current is below its release level (0.79 to 0.86 uA over
 the corners, against a working current of 1.25 to 1.65 uA) and lets go with hysteresis. With EN low, the
 power-down block parks every bias line, pulls VREF to VSS and disconnects IREF.
 
@@ -91,13 +92,13 @@ load other than the diode.
 Electrical characteristics
 --------------------------
 
-The figures come from one whole sign-off run, ``signoff run signoff/cuarta.toml`` through ``.ci/run`` on a
-clean clone of commit 2a9e009, whose circuits are those of this page. The core is simulated from the
+The figures come from one whole sign-off run, ``signoff run signoff/cuarta.toml`` of commit 766a550, whose
+circuits are those of this page. The core is simulated from the
 extracted netlist of its drawn layout (capacitance only) and the start-up, trim array and power-down block
 from their schematics with estimated wire loads. The sign-off corners are tt (1.8 V, 27 C), ss (1.62 V,
 0 C, high resistors and capacitors) and ff (1.95 V, 70 C, low resistors and capacitors), and the wake-up and
-PSRR are also run at the other supplies. The wake-ups are read with a 100 ns step and a relative tolerance
-of 1e-5, at which halving the step moves none by more than 1.2%. Min and max are taken over the three corners, typical is tt.
+PSRR are also run at the other supplies, and the wake-up at 0, 27, 50 and 70 C at each corner. The wake-ups are read with a 100 ns step and a relative tolerance
+of 1e-5, at which halving the step moves none by more than 1.42%. Min and max are taken over the three corners, typical is tt.
 Mismatch figures are from 20 fixed-seed samples at tt, and 20 at each corner for the trimmed IREF. Figures
 marked model bench come from the transistor runs that the model bench of the same run makes to fit the
 model, at the corner's own supply and temperature.
@@ -135,9 +136,9 @@ model, at the corner's own supply and temperature.
      - 75 (stretch 45)
    * - VREF temperature coefficient, mismatch
      - tt, 20 samples
-     - 3.4
+     - 4.1
      -
-     - 63.2
+     - 64.1
      - ppm/C
      - 75
    * - VREF supply rejection
@@ -198,28 +199,42 @@ model, at the corner's own supply and temperature.
      - 2
    * - EN to VREF within 1%
      - every supply, both ranges
-     - 5.28 (ff, 1.8 V)
-     - 8.09
+     - 7.65 (ff, 1.8 V)
+     - 11.2
      - 19.5 (ss, 1.8 V)
      - us
      - 20 (stretch 5)
    * - EN to IREF within 2%
      - every supply, both ranges
-     - 5.87 (ff, 1.8 V)
-     - 7.03
-     - 15.9 (ss, 1.8 V)
+     - 5.54 (ff, 1.8 V)
+     - 7.89
+     - 15.9 (tt, 1.62 V)
      - us
      - 20 (stretch 5)
+   * - EN to VREF within 1%, 0 to 70 C
+     - every supply at 0, 27, 50 and 70 C, both ranges
+     - 5.06 (ff, 1.8 V, 50 C)
+     -
+     - 24.2 (ss, 1.95 V, 70 C)
+     - us
+     - 20 (open)
+   * - EN to IREF within 2%, 0 to 70 C
+     - every supply at 0, 27, 50 and 70 C, both ranges
+     - 5.54 (ff, 1.8 V, 70 C)
+     -
+     - 20.0 (ss, 1.95 V, 70 C)
+     - us
+     - 20
    * - EN to VREF within 1%, mismatch
      - ss, every supply, 20 samples
-     - 8.21 (1.62 V)
+     - 6.82 (1.62 V)
      -
-     - 21.8 (1.8 V)
+     - 21.7 (1.8 V)
      - us
      - 20 (open)
    * - EN to IREF within 2%, mismatch
      - ss, every supply, 20 samples
-     - 8.07 (1.62 V)
+     - 8.05 (1.62 V)
      -
      - 18.2 (1.8 V)
      - us
@@ -227,36 +242,36 @@ model, at the corner's own supply and temperature.
    * - VREF's peak during the wake-up
      - every supply, over its final value
      - 1.00 (1.62 V)
-     - 1.09
+     - 1.11
      - 1.65 (ss, 1.95 V)
      -
      - 1.10 (open)
    * - Wake-up after EN low for 0.3 to 10 us
      - every supply, both outputs and ranges
-     - 5.73 (ff, 1.8 V)
-     - 16.1
-     - 21.0 (ss, 1.8 V)
+     - 5.39 (ff, 1.8 V)
+     - 14.3
+     - 20.0 (tt, 1.62 V)
      - us
-     - 20 (open)
+     - 20
    * - Supply current less IREF, 4 uA range
      - EN high
-     - 16.8 (ss, model bench)
-     - 19.0
-     - 22.1 (ff, model bench)
+     - 17.0 (ss, model bench)
+     - 19.3
+     - 22.4 (ff, model bench)
      - uA
      - 24 at tt
    * - Supply current less IREF, 1 uA range
      - EN high, model bench's transistor runs
-     - 16.2 (ss)
-     - 18.3
-     - 21.2 (ff)
+     - 16.4 (ss)
+     - 18.6
+     - 21.6 (ff)
      - uA
      -
    * - Supply current in power-down
      - EN low
      - 0.33 (ss, model bench)
      - 0.37 (model bench)
-     - 2.72 (ff)
+     - 2.74 (ff)
      - nA
      - 200 at ff
    * - VREF after every start-up case
@@ -277,7 +292,7 @@ model, at the corner's own supply and temperature.
      - y's R3 0.2% long, MN2 0.2 mV stronger or weaker, EN from zero and partial states
      - 0.892 (tt)
      - 0.892
-     - 0.906 (ff)
+     - 0.895 (ff)
      - V
      - 0.8 to 1.2
    * - Core loop DC gain
@@ -316,48 +331,82 @@ model, at the corner's own supply and temperature.
      - %
      - 2
 
-The wake-up depends on the supply more than on the corner, and not monotonically. After the start-up lets
-go, the core reaches its working point along a slow mode of its NMOS gate line vn, with a time constant of
-4.7 to 4.9 us, from below at 1.62 V at tt and ff and from above after an overshoot at the higher supplies.
-Where the release leaves the core close to its working point (tt and ff at 1.8 V) both outputs are in their
-bands within 5 to 8 us, and elsewhere the tail of the slow mode sets 13 to 19.5 us. The wake-up at every
-corner and supply is in the table below.
+The wake-up depends on the supply and the temperature more than on the corner. After the start-up lets go,
+the core reaches its working point along a slow mode of its NMOS gate line vn, with a time constant of 4.7
+to 4.9 us, from below at 1.62 V and from above after an overshoot at the higher supplies. The overshoot
+grows with temperature. Where the release leaves the core close to its working point (tt and ff at 1.8 V)
+both outputs are in their bands within 5 to 17 us, and elsewhere the tail of the slow mode sets up to 24.2
+us. VREF misses 20 us at seven of the 36 points of the table below, and IREF meets it at every point, at
+ss, 1.95 V and 70 C by 5 ns (20.005 us at half the step), so that point has no margin.
 
-.. list-table:: Wake-up in us, VREF within 1% / IREF within 2% (both ranges alike within 0.03 us)
+.. list-table:: Wake-up in us, VREF within 1% / IREF within 2% (both ranges alike within 0.05 us)
    :header-rows: 1
 
-   * - Corner
-     - 1.62 V
-     - 1.8 V
-     - 1.95 V
-   * - tt, 27 C
-     - 18.7 / 15.3
-     - 8.1 / 7.0
-     - 17.0 / 13.7
-   * - ss, 0 C
-     - 13.3 / 10.1
+   * - Corner, supply
+     - 0 C
+     - 27 C
+     - 50 C
+     - 70 C
+   * - tt, 1.62 V
+     - 15.7 / 12.5
+     - 19.3 / 15.9
      - 19.5 / 15.9
-     - 19.2 / 15.7
-   * - ff, 70 C
-     - 17.4 / 14.2
-     - 5.3 / 5.9
-     - 14.0 / 10.9
+     - 19.6 / 15.8
+   * - tt, 1.8 V
+     - 8.1 / 6.8
+     - 11.2 / 7.9
+     - 14.7 / 11.2
+     - 16.6 / 12.8
+   * - tt, 1.95 V
+     - 16.0 / 12.9
+     - 18.1 / 14.8
+     - 19.4 / 15.9
+     - 20.5 / 16.8
+   * - ss, 1.62 V
+     - 8.2 / 9.7
+     - 12.2 / 10.1
+     - 15.2 / 11.5
+     - 17.7 / 13.2
+   * - ss, 1.8 V
+     - 19.5 / 15.9
+     - 20.1 / 16.2
+     - 21.3 / 17.2
+     - 22.6 / 18.4
+   * - ss, 1.95 V
+     - 19.3 / 15.7
+     - 21.1 / 17.3
+     - 22.8 / 18.8
+     - 24.2 / 20.0
+   * - ff, 1.62 V
+     - 16.9 / 14.3
+     - 17.2 / 14.4
+     - 17.2 / 14.2
+     - 17.7 / 14.5
+   * - ff, 1.8 V
+     - 15.3 / 12.7
+     - 10.6 / 8.0
+     - 5.1 / 5.6
+     - 7.6 / 5.6
+   * - ff, 1.95 V
+     - 10.4 / 7.8
+     - 13.6 / 10.9
+     - 15.0 / 12.1
+     - 15.9 / 12.8
 
-Over the 20 mismatch samples at ss the VREF wake-up reaches 21.8 us at 1.8 V, above the 20 us limit, which
-is open in ``signoff/pending``. Note that VREF overshoots during the wake-up at 1.8 V and above. At ss and
-1.95 V it peaks at 1.65 times its final value (about 1.51 V), and at tt and ff at 1.8 V at 1.09 and 1.10
-times. A circuit that must not see VREF above its settled value should wait for the wake-up time before it
-uses either output. At 1.62 V VREF approaches from below, except for a 1.5% overshoot at ss. After a short
-sleep the macro wakes no faster than after a long one: with EN low for 0.3 to 10 us the wake-up takes up to
-21.0 us at ss and 1.8 V, and 16.1 us at tt and 1.8 V against 8.1 us from a long sleep.
+The sign-off corners are tt at 27 C, ss at 0 C and ff at 70 C. Over the 20 mismatch samples at ss the VREF
+wake-up reaches 21.7 us at 1.8 V, above the 20 us limit, which is open in ``signoff/pending``. Note that
+VREF overshoots during the wake-up at 1.8 V and above. At ss, 0 C and 1.95 V it peaks at 1.65 times its
+final value (about 1.50 V), at 70 C there at 1.71 times, and at tt and ff at 1.8 V at 1.11 and 1.12 times. A
+circuit that must not see VREF above its settled value should wait for the wake-up time before it uses
+either output. At 1.62 V VREF approaches from below, except for a 0.8% overshoot at ss. After a short sleep
+the macro wakes no faster than after a long one. With EN low for 0.3 to 10 us the wake-up takes up to 20.0
+us at tt and 1.62 V (19.96 us), and 14.3 us at tt and 1.8 V against 11.2 us from a long sleep.
 
 The crossing ff, 70 C, 1.62 V with high resistors and capacitors is not a sign-off corner. There the VREF
-wake-up took 24.1 us in the crossings record, which was read with the wake bench's old 50 ns step and was
-not run again. It is listed as open in ``signoff/pending``. The 5 us stretch is met at no corner and supply.
-The design failure notes describe a candidate core and start-up that remove the slow mode and wake in 7.2
-to 13.4 us without overshoot (schematic), but whose VREF TC is far off, and a version of it built into the
-macro with its core redrawn, which failed VREF's TC, PSRR and the spread rows in its sign-off run, so neither
-is part of the macro.
+wake-up takes 23.2 us (crossings record at commit 766a550), which is listed as open in ``signoff/pending``. The 5 us stretch is met at no corner and supply.
+The design failure notes describe cores that drive vn from a follower and remove the slow mode, and their
+start-ups. Each failed other rows (VREF's TC, PSRR, the spread, the follower loop's margin or the start
+bench), so none is part of the macro.
 
 Curves
 ------

@@ -3,10 +3,10 @@ Design review
 
 The plan of the macro was read by reviewers who had only the requirements and the plan. They worked concrete
 cases by hand and reported faults they could show. The table keeps each finding with its severity, what was
-done about it and the test or run that now covers it. A second reading of the plan later added R1, the review
-of the revised core loop added DR12 to DR16, and the review of the drawn core and its wake-up added W1 to W11,
-and the review of the six attempts on the wake-up added W12 to W21. Where a covering row is still open,
-``signoff/pending`` says so.
+done about it and the test or run that now covers it. A second reading of the plan later added R1,
+the review of the revised core loop added DR12 to DR16, the review of the drawn core and its wake-up added
+W1 to W11, the review of the six attempts on the wake-up added W12 to W21, and a wake-up run at every
+temperature added T1. Where a covering row is still open, ``signoff/pending`` says so.
 
 .. list-table::
    :header-rows: 1
@@ -288,5 +288,10 @@ and the review of the six attempts on the wake-up added W12 to W21. Where a cove
      - low
      - The seventh core draws 21.2 uA from the supply, IREF included, at tt and 1.62 V in the 1 uA range
        with the sixth attempt's start-up (the psrr bench's record, schematic), against a limit of 24 uA.
-       Its start-up draws 0.28 uA after the release. The macro's old core keeps 19.0 uA.
+       Its start-up draws 0.28 uA after the release. The macro's old core draws 19.27 uA.
      - iq_active
+   * - T1
+     - Warm wake-ups let go early (tt, 70 C, 1.8 V: 26.2 us), because I/4 outran the start-up's I/16 reference.
+     - high
+     - Reference copy at I/4 and M2 at W 2. VREF still misses 20 us at seven warm points.
+     - wake_vref_temperature, wake_iref_temperature

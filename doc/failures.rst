@@ -837,3 +837,96 @@ deck of that sample's run folder with its start-up cell swapped, run with the si
 range 0). So it is the core's readout, not the start-up: MN3's nominal I/2 through the sink (eight units
 against 3.5 I from the copies) is not enough margin for the small sink units' mismatch. Not repaired here,
 since the core cell was not to change.
+
+The start-up's release when warm
+--------------------------------
+
+The locked wake rows pair each process with one temperature, and the crossings woke fast transistors hot
+and slow ones cold only, so typical and slow transistors had never been woken above 27 C. Woken at 0, 27,
+50 and 70 C at every supply (``signoff sim signoff/cuarta.toml wake --corner tt,ss,ff --at
+vdd=1.62,1.8,1.95 --at temp=0,27,50,70 --samples 0`` at commit 6403110, extracted core), VREF took 26.2 us
+at tt, 70 C and 1.8 V, and at ss and 1.62 V the 42 us record had not settled at 50 and 70 C. The split bench
+(62 us record, 25 ns step) put the last of these at 35.8 us.
+
+By hand at ss, 70 C, 1.62 V. The start-up compares an I/4 copy on ``sense`` with M2, whose gate ``gate``
+is a diode stack, M1 on a PNP, fed by an I/16 copy. Nothing biases that stack in power-down, so ``gate``
+starts from its leakage level and has to rise to about 1.0 V. Its node carried about 0.1 pF (M2's W 8 L 1
+gate, M1's, the drains and the wire), so about 75 fC. While I ramps to the release level of about 0.8 uA in
+a microsecond, I/16 delivers about 25 fC. So ``gate`` is still near 0.5 V when the sense copy reaches its
+share, M2 sinks almost nothing, and ``sense`` rises as soon as the sense copy conducts. The release is then
+a race between two copies and not the comparison of I with VEB/RS. Warm makes it worse, because the stack's
+leakage levels are lower (``gate`` at 0.24 V against 0.37 V at 27 C, tt), the sense copy conducts earlier,
+and VEB/RS itself falls by about 17% from 27 to 70 C. The split bench of commit 6403110 confirms it. At ss,
+70 C, 1.62 V the pull lets go 2.93 us after EN with I at 0.29 uA, 77% short of 1.24 uA, and vn 32% below
+its level, against 4.71 us and 2.4% short at 0 C. At tt, 70 C, 1.8 V it lets go while ``gate`` is at 0.45 V
+against its settled 0.98 V (a hand trace of that run). VREF then falls back and climbs along the slow mode.
+
+The fix. The reference copy carries I/4 and M2 is W 2 L 1, at M1's density, so the node is about half as
+large and is fed four times faster, and ``gate`` reaches its level before the sense copy can outrun M2.
+The PNP at I/4 raises the release level by Vt ln 4, about 6%. The copy costs 3I/16, and the active supply
+current went from 19.0 to 19.27 uA. At ss, 0 C, 1.62 V, where the stack is highest, the copy still carries
+0.311 uA against I/4 = 0.310 uA. The copy's L 16 is two L 8 in series. With one device fewer the blocks
+after the start-up in the netlist drew new mismatch, and the 20-sample IREF spread read 3.15% instead of
+2.43% with VREF unchanged sample by sample (a whole sign-off run of that version, not kept), which shows how
+close that row sits to its own sampling noise. With the device count kept, IREF matches the old run sample
+by sample.
+
+With the fix at ss, 70 C, 1.62 V the pull lets go 3.92 us after EN with I 24% short and vn 7.4% low, and VREF
+is within 1% at 17.7 us. At tt, 70 C, 1.8 V it lets go at 2.40 us with vn within 0.5% of its level (split
+bench at commit 766a550). The whole sign-off run of commit 766a550 (extracted core) gives the table below,
+VREF / IREF in us, both ranges alike within 0.05 us. The IREF row holds at every point, by 5 ns at ss,
+70 C, 1.95 V. VREF misses 20 us at seven of the 36 points, tt at 1.95 V and 70 C and ss at 1.8 and 1.95 V
+from 27 C up, where the core is over-driven after the release (VREF peaks of 1.30 to 1.71 times its final
+value there). Against the old start-up the fix is a trade. It shortened the wake-ups that the race had
+released far too early (tt, 1.8 V, 50 and 70 C from 24.2 and 26.2 to 14.7 and 16.6 us, ss, 1.62 V, 50 and
+70 C from unsettled to 15.2 and 17.7 us), and lengthened others, most at 1.95 V when warm (ss, 1.95 V, 50
+and 70 C from 16.0 and 14.7 to 22.8 and 24.2 us, tt, 1.95 V, 70 C from 17.8 to 20.5 us), where the early
+release had offset the over-drive, and the typical one (tt, 27 C, 1.8 V from 8.1 to 11.2 us). The worst of
+the 36 points fell from unsettled in 42 us (35.8 us in the split bench's record) to 24.2 us.
+
+==========  =============  =============  =============  =============
+Point       0 C            27 C           50 C           70 C
+==========  =============  =============  =============  =============
+tt, 1.62 V  15.7 / 12.5    19.3 / 15.9    19.5 / 15.9    19.6 / 15.8
+tt, 1.8 V   8.1 / 6.8      11.2 / 7.9     14.7 / 11.2    16.6 / 12.8
+tt, 1.95 V  16.0 / 12.9    18.1 / 14.8    19.4 / 15.9    20.5 / 16.8
+ss, 1.62 V  8.2 / 9.7      12.2 / 10.1    15.2 / 11.5    17.7 / 13.2
+ss, 1.8 V   19.5 / 15.9    20.1 / 16.2    21.3 / 17.2    22.6 / 18.4
+ss, 1.95 V  19.3 / 15.7    21.1 / 17.3    22.8 / 18.8    24.2 / 20.0
+ff, 1.62 V  16.9 / 14.3    17.2 / 14.4    17.2 / 14.2    17.7 / 14.5
+ff, 1.8 V   15.3 / 12.7    10.6 / 8.0     5.1 / 5.6      7.6 / 5.6
+ff, 1.95 V  10.4 / 7.8     13.6 / 10.9    15.0 / 12.1    15.9 / 12.8
+==========  =============  =============  =============  =============
+
+Three attempts were made on the row. The fix above is the second, and the other two were dropped. The
+first two were run at the 36 points with the command above, extracted core.
+
+1. ``gate`` parked at VDD in power-down by a PMOS on en, with an NMOS on en in series with M1's source so
+   that the park draws no current. M2 then sinks hard from the first instant and the release can only come
+   late. It came too late: at tt, 27 C, 1.8 V at 2.42 us with I 4.7% short (15.5% before), after which the
+   core over-drove to a VREF peak of 1.19 and took 16.0 us instead of 8.1. The worst of the 36 points was
+   24.7 us (ss, 1.95 V, 70 C), and ss, 1.8 V, 0 C took 20.9 us, which fails a locked row that is met.
+2. The fix above, kept.
+3. g tied to the start-up's replica of MG through 0.5 to 2 Mohm of res_high_po rather than through the
+   transmission gate alone, with the release level raised (RS as one resistor of the length of 16 and 20
+segments) and the hysteresis
+   widened to match, so that the gain loop would already work during the pull with the replica as an
+   anchor and the release would leave g where the loop wants it. By hand the tie's loop gain is about 31
+   at 1 Mohm. Instead g followed vn's over-charge while the pull was still on: VREF peaked at 1.4 to 2.1
+   times its final value, and most runs at 0 and 70 C had not settled in 42 us (a scratch copy of the
+   start-up, 18 points at 0 and 70 C for each setting). Dropped.
+
+What-if runs on scratch copies of the start-up, with ideal sources that no product may contain, show why
+tuning the pull does not close the row. The two L 12 chains and vn's pre-charge were driven from fixed
+levels or fixed currents in turn. Driving the chains from a fixed level (on the first attempt's start-up)
+made 1.95 V worse, not better, because the over-drive there comes from vn's pre-charge. That pre-charge is a
+PMOS chain from VDD, about four times stronger at 1.95 V than at 1.62 V, and it leaves vn 12% over its level
+at ss, 70 C, 1.95 V. But with the new reference branch no fixed pre-charge current from 0.2 to 0.5 uA, with
+the chains as drawn or driven from a fixed level, kept the points run (0 and 70 C, or 0, 27 and 70 C) within
+20 us. The best current for ss was the worst for tt and ff when warm, and the other way round. In weak
+inversion 22 mV of vn against y drives about 250 nA into g at the release (ss, 70 C, 1.8 V), and MG's
+exponential turns that into the over-drive. So the release has to land vn within about 10 mV of its working
+level, and that level is known only to the settled core. A start-up that makes vn consistent with the present
+current cannot beat the slow mode either, because under the closed gain loop vn's level for the present I
+moves with vn itself, through I and tap x, with a loop gain near 0.82 (F = 1 / (1 - 0.82), about 5.6).
+The row stays open until the core's slow mode is removed.

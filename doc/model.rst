@@ -63,8 +63,8 @@ figure, and ``model.iref_err_pct``, the largest IREF difference, which the row m
 Results
 -------
 
-From the model bench of the whole sign-off run at commit 2a9e009 (``signoff run signoff/cuarta.toml``
-through ``.ci/run`` on a clean clone), on the extracted core and the schematics of the other blocks. Its
+From the model bench of the whole sign-off run at commit 766a550 (``signoff run signoff/cuarta.toml``),
+on the extracted core and the schematics of the other blocks. Its
 wake-ups run with the wake bench's 100 ns step and reltol of 1e-5:
 
 .. list-table:: Model against transistors
@@ -80,7 +80,7 @@ wake-ups run with the wake bench's 100 ns step and reltol of 1e-5:
      - 0.028%
    * - VREF, largest difference
      - 0.008%
-     - 0.005%
+     - 0.006%
      - 0.016%
    * - Largest residual of the trim weights
      - 0.0004%
@@ -89,11 +89,11 @@ wake-ups run with the wake bench's 100 ns step and reltol of 1e-5:
    * - Wake-up time, largest difference over both outputs, ranges and supplies
      - 0.03 us
      - 0.03 us
-     - 0.05 us
+     - 0.04 us
    * - Fitted tau_vref and tau_iref at 1.8 V
-     - 1.76 and 1.80 us
+     - 2.43 and 2.01 us
      - 4.23 and 4.06 us
-     - 1.15 and 1.50 us
+     - 1.66 and 1.42 us
 
 The trim law is linear in the units to four decimal places, so the code fit is exact to rounding. The
 remaining IREF difference is the part of the temperature and supply dependence that the quadratic in dT
@@ -197,8 +197,8 @@ grid does not move the trimmed IREF near its 5% limit.
 
 The records were made on the cards of commit 9320f92, whose wake-up time constants were fitted to the
 wake bench's old 50 ns step at the default tolerance, so the slowest wake-up above is that step's figure.
-The wake bench now reads 8.09 and 7.03 us at tt, 19.50 and 15.89 us at ss and 5.28 and 5.87 us at ff (1.8 V,
-run at 2a9e009). The records were not run again on the new cards. The trim map uses no wake-up figure.
+The wake bench now reads 11.22 and 7.89 us at tt, 19.49 and 15.88 us at ss and 7.65 and 5.56 us at ff (1.8 V,
+run at 766a550). The records were not run again on the new cards. The trim map uses no wake-up figure.
 
 The wake-up is the same in every cycle to 0.001 us, because 50 us with EN low puts the model fully to
 sleep. The average current is the awake current (IREF plus the supply current less IREF) times the duty, plus

@@ -10,10 +10,9 @@ settles on its own. ``cuarta_pd`` buffers EN, parks every bias line in power-dow
 How the start-up decides
 ------------------------
 
-Two scaled copies of the core's PMOS unit sit on vp. The smaller one (about I/14) feeds a
+Two copies of the core's PMOS unit at half its W/L sit on vp, each carrying I/4. One feeds a
 diode-connected NMOS M1 stacked on a pnp_05v5 unit, so the gate line sits one VEB plus one VGS above ground.
-The larger one (about I/4, cascoded on the core's vpc) feeds the comparison node ``sense``, which M2 pulls
-down. M2's gate is that line and its source sees a res_high_po string RS of 26 segments (W 0.35 um, L 100
+The other, cascoded on the core's vpc, feeds the comparison node ``sense``, which M2 pulls down. M2's gate is that line and its source sees a res_high_po string RS of 26 segments (W 0.35 um, L 100
 um, about 2.6 Mohm). M2 runs at M1's current density, so the two VGS cancel and M2 can sink up to VEB/RS.
 While the copy current is below VEB/RS, M2 holds ``sense`` low and the decision inverter drives ``pull``
 high. Once the copy current exceeds VEB/RS, ``sense`` rises and the pull lets go. At zero current the
@@ -22,6 +21,12 @@ the first instant.
 
 The sense copy is cascoded because the core's branches are: until vpc has come down from VDD they carry
 nothing, and an uncascoded copy released the cell too early.
+
+The gate line must reach its level before the sense copy reaches its share of the release level, or M2
+sinks too little and the cell lets go early. Nothing biases the line in power-down, so it starts from its
+leakage level. The reference copy therefore carries as much as the sense copy, and M2 is as small as M1
+(W 2 L 1), which keeps the line's node near 45 fF. With an I/16 copy and M2 at W 8 the line lagged by 1 to
+2 us, and when warm the pull let go at a third of the working current (``doc/failures.rst``).
 
 What the pull does
 ------------------
@@ -53,7 +58,7 @@ voltage reaches a PNP's VEB, and its working current is VEB plus a PTAT term ove
 Both levels track the resistor corner, and they fall with temperature as the PNP-off range does.
 
 While the pull is on, an NMOS shorts two more segments at the bottom of RS. When it lets go the string
-grows, so the level at which the cell engages again lies about 12% below the release level. With EN
+grows, so the level at which the cell engages again lies 8 to 10% below the release level. With EN
 low, ``sense`` is held low, so the cell pulls as soon as EN rises, and NMOS switches on EN in the pull
 paths keep them from fighting the power-down pull-ups.
 
@@ -65,7 +70,9 @@ sections of the sign-off corners prepended). Part 1 forces vp on the real core w
 working level, reads I from two core units and the net current into g, and reports the working current
 and the top of the PNP-off range, that is the highest I below the working point at which the loop does
 not grow. Part 2 ramps vp past the start-up alone (vpc, g and vn held by sources) and reads I when
-``pull`` crosses half the supply.
+``pull`` crosses half the supply. The release and re-arm columns come from part 2 at commit 766a550, run
+with part 1 cut to its nominal sweep. The other columns come from the earlier runs of part 1 on the same
+core.
 
 .. list-table:: Core currents and start-up levels on the loop with gain (uA)
    :header-rows: 1
@@ -82,22 +89,22 @@ not grow. Part 2 ramps vp past the start-up alone (vpc, g and vn held by sources
      - 0.38
      - 0.45
      - 0.47
-     - 0.84
-     - 0.74
+     - 0.86
+     - 0.78
    * - ss, 0 C, 1.62 V
      - 1.25
      - 0.43
      - 0.46
      - 0.48
-     - 0.81
-     - 0.71
+     - 0.79
+     - 0.72
    * - ff, 70 C, 1.95 V
      - 1.65
      - 0
      - 0.38
      - 0.41
-     - 0.76
-     - 0.67
+     - 0.80
+     - 0.72
 
 The review mismatch is y's R3 0.2% high with MN2 0.2 mV stronger, and a 0 means that the loop grows at
 every current below the working point. At every corner the release lies well above the highest PNP-off
@@ -121,16 +128,15 @@ It finds MN2's fingers and y's R3 chain in the netlist that signoff simulates, s
 core, and feeds MN2's gate through a 0.2 mV source and the chain's bottom through a source that adds 0.2%
 of the chain's drop. It then starts the macro from EN with no initial state and from core currents of 0.1,
 0.3, 0.5 and 0.6 uA with the start-up released, and 0.3 uA engaged. In the whole sign-off run at commit
-bebac93 (``signoff run signoff/cuarta.toml`` through ``.ci/run``, extracted core) every case at tt, ss and
-ff ended with the start-up released and VREF at 0.892 to 0.906 V, the lowest with MN2 weaker. The row
+766a550 (``signoff run signoff/cuarta.toml``, extracted core) every case at tt, ss and ff ended with the
+start-up released and VREF at 0.892 to 0.906 V, the lowest with MN2 weaker. The row
 startup_forced_mismatch holds it to 0.8 to 1.2 V.
 
 The wake-up itself is measured by the ``wake`` bench. With the start-up above, VREF is within 1% of its
-settled value 5.0 to 19.3 us after EN at the three sign-off corners and supplies (extracted core,
-``signoff sim signoff/cuarta.toml wake`` at tt, ss and ff with ``--at vdd=1.62,1.8,1.95``, commit
-fcb9edd; the whole sign-off run's figures are in the README). The levels and the review case above were
-measured before the buffer on ``pullbuf`` was added; the buffer changes neither the sense branch nor the
-decision inverter's threshold, and those runs were not repeated.
+settled value 7.6 to 19.5 us after EN at the three sign-off corners and supplies, and 5.1 to 24.2 us at
+0 to 70 C (whole sign-off run at commit 766a550, extracted core; the figures are in the README and the
+datasheet). The review case of part 3 was run before the buffer on ``pullbuf`` and the present reference
+branch were added, and was not repeated. The ``forced`` bench above covers it in sign-off.
 
 Power-down block
 ----------------

@@ -44,9 +44,9 @@ table`` on both run folders. It fails when a figure is missing at any point.
 Today's core
 ------------
 
-These figures come from ``make wake-split`` on the cells of commit c8179b3 with the decks and
-post-processing of commit 95a696b. The core is the extracted netlist of its layout (parasitics c), and the
-start-up, trim and power-down blocks are schematics.
+These figures come from ``make wake-split`` at commit 766a550. The core is the extracted netlist of its
+layout (parasitics c), and the start-up, trim and power-down blocks are schematics. The split runs at the
+sign-off corners' own temperatures. The wake-up over 0 to 70 C is in the datasheet.
 
 .. list-table:: The wake-up's parts, 4 uA range, code 16 (times from EN)
    :header-rows: 1
@@ -63,104 +63,104 @@ start-up, trim and power-down blocks are schematics.
      - Slow error (%)
      - Estimate (us)
    * - tt, 1.62 V
-     - 3.42
-     - -24.2
-     - -8.5
+     - 3.40
+     - -25.5
+     - -9.1
      - 1.000
      - 1.000
-     - 18.72
-     - 15.29
-     - 4.77 / 4.76 / 4.76
-     - -25.2
-     - 18.80
+     - 19.32
+     - 15.89
+     - 4.76 / 4.76 / 4.76
+     - -28.7
+     - 19.40
    * - tt, 1.8 V
-     - 2.28
-     - -15.5
-     - -6.0
-     - 1.090 (3.92)
-     - 1.238 (3.94)
-     - 8.08
-     - 6.93
-     - 4.76 / 4.81 / 4.81
-     - 2.4
-     - 6.50
+     - 2.31
+     - -12.8
+     - -4.7
+     - 1.114 (3.95)
+     - 1.279 (3.95)
+     - 11.26
+     - 7.88
+     - 4.80 / 4.80 / 4.80
+     - +6.2
+     - 11.06
    * - tt, 1.95 V
-     - 1.82
-     - -11.0
-     - -0.8
-     - 1.426 (3.21)
-     - 1.811 (3.18)
-     - 17.06
-     - 13.70
-     - 4.78 / 4.78 / 4.78
-     - 23.9
-     - 16.98
+     - 1.89
+     - +0.4
+     - +2.1
+     - 1.452 (3.29)
+     - 1.857 (3.23)
+     - 18.18
+     - 14.82
+     - 4.77 / 4.78 / 4.78
+     - +29.9
+     - 18.12
    * - ss, 1.62 V
      - 4.71
-     - -2.3
+     - -4.9
      - -6.6
-     - 1.015 (9.75)
-     - 1.103 (6.54)
-     - 13.63
-     - 10.15
-     - 4.97 / 4.96 / 4.97
-     - 6.5
-     - 14.03
+     - 1.009
+     - 1.066 (6.60)
+     - 8.12
+     - 9.71
+     - 5.01 / 4.99 / 4.99
+     - +4.9
+     - 12.64
    * - ss, 1.8 V
      - 3.01
-     - +16.0
-     - -2.1
-     - 1.325 (4.49)
-     - 1.685 (4.44)
-     - 19.62
-     - 15.96
+     - +13.2
+     - -2.3
+     - 1.305 (4.50)
+     - 1.642 (4.45)
+     - 19.61
+     - 15.94
      - 4.89 / 4.90 / 4.90
-     - 29.2
-     - 19.51
+     - +29.1
+     - 19.49
    * - ss, 1.95 V
      - 2.27
-     - +32.8
-     - +3.5
-     - 1.654 (3.60)
-     - 2.405 (3.48)
-     - 19.35
-     - 15.75
+     - +30.1
+     - +3.4
+     - 1.645 (3.60)
+     - 2.382 (3.48)
+     - 19.42
+     - 15.81
      - 4.88 / 4.90 / 4.90
-     - 30.8
-     - 18.99
+     - +31.4
+     - 19.08
    * - ff, 1.62 V
-     - 2.77
-     - -43.2
-     - -5.4
+     - 2.76
+     - -43.5
+     - -5.7
      - 1.000
-     - 1.019
-     - 17.44
-     - 14.23
+     - 1.008
+     - 17.70
+     - 14.50
      - 4.69 / 4.69 / 4.69
-     - -23.1
-     - 17.49
+     - -24.5
+     - 17.76
    * - ff, 1.8 V
-     - 1.98
-     - -35.7
-     - -3.3
-     - 1.095 (3.73)
-     - 1.242 (3.69)
-     - 5.26
-     - 5.84
-     - 4.99 / 4.79 / 4.82
-     - -1.1
-     - 2.41
+     - 2.01
+     - -34.0
+     - -2.2
+     - 1.122 (3.74)
+     - 1.284 (3.69)
+     - 7.62
+     - 5.50
+     - 4.67 / 4.72 / 4.72
+     - +2.1
+     - 5.40
    * - ff, 1.95 V
-     - 1.59
-     - -32.6
-     - +0.8
-     - 1.393 (3.04)
-     - 1.703 (3.03)
-     - 14.13
-     - 10.97
-     - 4.68 / 4.69 / 4.69
-     - 14.4
-     - 14.07
+     - 1.66
+     - -24.9
+     - +3.8
+     - 1.444 (3.11)
+     - 1.790 (3.06)
+     - 15.96
+     - 12.82
+     - 4.68 / 4.68 / 4.68
+     - +21.0
+     - 15.92
 
 .. list-table:: Tail after the 100 nA kick at 1.8 V (us)
    :header-rows: 1
@@ -184,26 +184,25 @@ start-up, trim and power-down blocks are schematics.
      - 4.72
      - 4.72
      - 4.72
-     - 4.72
+     - 4.71
 
 What the runs show
 ------------------
 
-The last part of every wake-up is one exponential. In the saved waveforms of the same run, every line
-decays from 25 us on with the same time constant within 2%, 4.6 to 5.0 us over the nine points. Before that, VREF still carries a faster part
-of the recovery from the overshoot at 1.95 V (3.6 us at ss from 15 to 20 us, against 4.2 us for I). No
-line lags the others in the tail, and VREF's relative error stays 1.1 to 1.2 times that of I. The kick gives
-the same time constant at each corner, so the wake-up ends on the small-signal slow mode.
+The last part of every wake-up is one exponential. The tails of VREF, IREF and I agree within 0.05 us at
+each point, 4.67 to 5.01 us over the nine points, and the kick gives the same time constant at each corner,
+so the wake-up ends on the small-signal slow mode.
 
 The estimate from the slow error comes within 0.4 us of the settling time at seven of the nine points. At
-tt and ff at 1.8 V the release leaves the slow mode only 2.4% and -1.1%, and the fast loop's ringing and
-VREF's recovery from its 9% peak set the 8.1 and 5.3 us.
+ff and 1.8 V the release leaves the slow mode only 2.1%, and the fast loop's ringing and VREF's recovery
+from its 12% peak set the 7.6 us. At ss and 1.62 V VREF peaks at 0.9% over its final value, inside its
+band, so it is within 1% at 8.1 us while the estimate reads 12.6 us.
 
-I's error at the release does not predict the slow error. At ss and 1.62 V I is only 2% short at the
-release, but vn is 6.6% low and the slow error is 6.5%. At 1.95 V the slow error is +14 to +31% at every
-corner whether I is 33% short or 33% over, because the overshoot after the release, not the state at the
-release, sets how far the slow mode has to go. At 1.62 V, tt and ff, VREF comes from below with a slow
-error near -24%.
+I's error at the release does not predict the slow error. At tt and 1.95 V I is 0.4% over at the release
+and vn 2.1% high, but the slow error is +30%. At 1.95 V the slow error is +21 to +31% at every corner
+whether I is 25% short or 30% over, because the overshoot after the release, not the state at the release,
+sets how far the slow mode has to go. At 1.62 V, tt and ff, VREF comes from below with a slow error of -29%
+and -24%.
 
 Convergence
 -----------
@@ -231,11 +230,14 @@ supply current is out of its window, and late when its VREF or IREF wake-up in e
 20 us. A sample whose records or figures can't be read fails the target.
 
 On the macro as it stands (extracted core, tt, 1.8 V, wake bench at 100 ns and reltol 1e-5, ``make
-wake-hundred`` at commit 2f8d1d6, 22 minutes on two cores) no sample held and none was out of its
-working state. Seventeen woke later than 12 us and one later than 20 us, sample 28, whose VREF took 20.82 us
-in the 4 uA range with a peak of 1.096. VREF at the end of the runs lay between 0.863 and 0.970 V. Sample
-28 run again by hand at a 50 ns step, with signoff's start-up file, read 20.82 us again (0.01% apart), and
-its IREF wake-up moved by 0.05%.
+wake-hundred JOBS=7`` at commit 766a550, about 6 minutes on seven cores) no sample held and none was out of
+its working state. Thirty-five woke later than 12 us and one later than 20 us, sample 28, whose VREF took
+21.71 us in the 4 uA range with a peak of 1.112. VREF at the end of the runs lay between 0.863 and 0.970 V.
+Sample 28 run again by hand at a 50 ns step, with signoff's start-up file, read 21.71 us again (0.02%
+apart), and its IREF wake-up moved by 0.07%. The start-up of commit 2f8d1d6, whose release raced its own
+reference, gave 17 samples later than 12 us and sample 28 at 20.82 us. At tt, 27 C and 1.8 V that race let
+go at a lower current (15.5% short, against 12.8% now), which over-drove the core less (the design failure
+notes).
 
 A core without the slow mode
 ----------------------------

@@ -50,17 +50,15 @@ stands in for the macro in longer simulations. The core is drawn in Magic from t
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/cuarta.toml`, run through `.ci/run` on a clean
-clone of commit 2a9e009 (1590 s on 8 cores), at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C, high
-resistors and capacitors) and ff (1.95 V, 70 C, low), with the wake, re-wake, PSRR and start rows also at
-the other supplies. Later commits change only documents, the Python's structure and a design-time bench
-that the sign-off run leaves out, and `.ci/run` on a clean clone of commit e1e48a3 gave the same figures to
-the last digit (1214 s). The core is the extracted netlist of its drawn layout (capacitance only) and the start-up, trim
+The figures below come from one whole `signoff run signoff/cuarta.toml` of commit 766a550 (1711 s on 8
+cores), at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C, high resistors and capacitors) and ff (1.95 V,
+70 C, low), with the wake, re-wake, PSRR and start rows also at the other supplies, and the wake-up also at
+0, 27, 50 and 70 C at each corner. The core is the extracted netlist of its drawn layout (capacitance only) and the start-up, trim
 array and power-down block are schematics with estimated wire loads. Each figure is the worst over the
 corners, supplies and, where a row has them, the 20 fixed-seed mismatch samples. None comes from a model,
 except that the model row compares the model with these transistors. The wake benches run with a maximum
 step of 100 ns and a relative tolerance of 1e-5, at which halving the step moves no wake figure by more than
-1.2% (`make wake-step`). The datasheet, `doc/datasheet.rst`, gives the same run's figures with their
+1.42% (`make wake-step` at commit 766a550, and 0.79% at the 36 points of the temperature rows). The datasheet, `doc/datasheet.rst`, gives the same run's figures with their
 minimum, typical and maximum, and its curves. Open items are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Status |
@@ -69,7 +67,7 @@ minimum, typical and maximum, and its curves. Open items are listed with their r
 | IREF error at code 16, tt | 5% | 3.5% | tt | met |
 | VREF after wake-up | 0.8 to 1.2 V | 0.909 to 0.911 V | every corner | met |
 | VREF temperature coefficient, 0 to 70 C | 75 ppm/C (stretch 45) | 45.6 ppm/C | ff | met (stretch missed) |
-| the same, mismatch | 75 ppm/C | 63.2 ppm/C | tt sample 20 | met |
+| the same, mismatch | 75 ppm/C | 64.1 ppm/C | tt sample 20 | met |
 | VREF rejection at 1 kHz, 1.62 V | 40 dB | 43.7 dB | ff | met |
 | IREF temperature coefficient after trim, 1 uA, box over 0, 27 and 70 C only (IREF peaks between those points) | 150 ppm/C | 66.9 ppm/C | ff | met |
 | IREF temperature coefficient after trim, 4 uA, box over 0, 27 and 70 C only (IREF peaks between those points) | 150 ppm/C | 71.8 ppm/C | ff | met |
@@ -78,10 +76,10 @@ minimum, typical and maximum, and its curves. Open items are listed with their r
 | IREF error at code 16 before trim (reported) | none | 3.5% (tt) to 20.5% | | reported |
 | Largest trim step | 2% | 1.79% | ff | met |
 | EN to VREF within 1% | 20 us (stretch 5) | 19.5 us | ss, 1.8 V | met (stretch missed) |
-| EN to IREF within 2% | 20 us (stretch 5) | 15.9 us | ss, 1.8 V | met (stretch missed) |
-| EN to VREF within 1%, 20 samples at ss | 20 us | 21.8 us | ss, 1.8 V, sample 20 | missed, open |
+| EN to IREF within 2% | 20 us (stretch 5) | 15.9 us | tt, 1.62 V | met (stretch missed) |
+| EN to VREF within 1%, 20 samples at ss | 20 us | 21.7 us | ss, 1.8 V, sample 20 | missed, open |
 | EN to IREF within 2%, 20 samples at ss | 20 us | 18.2 us | ss, 1.8 V, sample 20 | met |
-| Active supply current less IREF, 4 uA range | 24 uA | 19.0 uA | tt | met |
+| Active supply current less IREF, 4 uA range | 24 uA | 19.3 uA | tt | met |
 | Power-down supply current | 200 nA | 2.7 nA | ff | met |
 | VREF after every start-up case | 0.8 to 1.2 V | 0.909 V | tt | met |
 | the same, mismatch | 0.8 to 1.2 V | 0.863 V | tt sample 20 | met |
@@ -90,39 +88,41 @@ minimum, typical and maximum, and its curves. Open items are listed with their r
 | Core loop gain at DC (project row) | at least 10 | 127 | ff | met |
 | Core loop phase margin (project row) | at least 45 deg | 73.3 deg | ss | met |
 | VREF's peak during the wake-up over its final value (project row) | 1.10 | 1.65 | ss, 1.95 V | missed, open |
-| Wake-up after EN was low for 0.3 to 10 us (project row) | 20 us | 21.0 us | ss, 1.8 V | missed, open |
+| Wake-up after EN was low for 0.3 to 10 us (project row) | 20 us | 20.0 us (19.96) | tt, 1.62 V | met, at the edge |
+| EN to VREF within 1% at 0, 27, 50 and 70 C, every supply (project row) | 20 us | 24.2 us | ss, 1.95 V, 70 C | missed, open |
+| EN to IREF within 2% at 0, 27, 50 and 70 C, every supply (project row) | 20 us | 20.0 us (19.995) | ss, 1.95 V, 70 C | met, at the edge |
 | IREF spread at code 16, sigma over mean (project row) | 2.5% | 2.43% (2.54% over 100 samples) | tt, 20 samples | met, at the edge |
 | VREF spread after wake-up, sigma over mean (project row) | 2.5% | 2.33% (2.20% over 100) | tt, 20 samples | met |
 | VREF after start-up under the review's forced mismatch (project row) | 0.8 to 1.2 V | 0.892 V | tt | met |
 | VREF TC of the drawn core alone (`signoff/cuarta_core.toml`) | 75 ppm/C | 47.4 ppm/C | ff | met |
 
-The wake-up is where this macro falls short. With a converged step its VREF wake-up ranges from 5.3 us (ff,
-1.8 V) to 19.5 us (ss, 1.8 V), 0.5 us inside the limit, and over the 20 samples at ss it reaches 21.8 us.
-After the release the core settles along one slow mode of its tap gate line vn, whose time constant after
-a small kick is 4.7 to 4.9 us (the stab bench's `slow_tau_us`), and how far the release leaves the core
-from its working point varies with supply, corner and sample. At 1.8 and 1.95 V the release also
-over-drives the core, and VREF peaks at up to 1.65 times its final value. The wake-up's target of 12 us
-and the slow mode's of 1.5 us are therefore missed by a wide margin, and the 5 us stretch is met at no
-point. `doc/wake.rst` splits each wake-up into its parts, and `doc/failures.rst`
-gives the hand analysis of the slow mode and six attempts on it. The fifth, a core whose vn is
-driven by a follower, with a start-up that holds its pull until vn is locked, wakes in 7.2 to 13.4 us with
-peaks of 1.07 at most at the nine corner and supply points (schematic, bench `candidate`). Its VREF TC was
-99 to 730 ppm/C, because MN1's drain sat too close to triode. A sixth attempt gave MN1 a cascode like MN2's and
-reached MF through a level shift, and was built into the macro with the core redrawn (commit 91ce6e0). Its
-whole sign-off run (extracted core, not checked at half the step) woke within 17.4 us at every corner and supply, peaked at 1.15 and met the re-wake row, but
-failed VREF's TC (wake-ups still running when the bench read VREF), PSRR at ff (23.7 dB) and both spread
-rows (3.0%), so the macro keeps the old core. The design failure notes give both attempts. A seventh
-attempt (commit f3c7724) mended the follower core's supply rejection (47.3 dB at ff on the schematic) and
-found where its spread comes from, and with its new start-up it woke within 15.4 us (not checked at half the step) over the 20 samples
-at ss on its extracted core. But its follower loop has only 24 to 39 degrees of phase margin, the repairs
-that add margin slow the gain loop, and its start-up does not restart a core from partial currents or a
-slow supply ramp, so it is not in the macro either. The IREF spread passes
-its 20-sample row by less than its own sampling noise, since 100 samples give 2.54% (`make spread` at
-commit 254c877, extracted core).
+The wake-up is where this macro falls short. At the sign-off corners its VREF wake-up ranges from 7.6 us
+(ff, 1.8 V) to 19.5 us (ss, 1.8 V), and over the 20 samples at ss it reaches 21.7 us. The wake-up also
+fails 20 us at tt and ss when warm. Woken at 0, 27, 50 and 70 C at every supply, VREF takes up to 20.5 us
+at tt (1.95 V, 70 C) and 24.2 us at ss (1.95 V, 70 C), and misses 20 us at seven of the 36 points, at tt at
+1.95 V and 70 C and at ss at 1.8 and 1.95 V from 27 C up. IREF meets 20 us at every point, at ss, 1.95 V
+and 70 C by 5 ns (19.995 us, and 20.005 us at half the step), and the re-wake row is met by 37 ns, so
+neither has any margin. After the release the core settles along one slow mode of its tap gate line vn,
+whose time constant after a small kick is 4.7 to 4.9 us (the stab bench's `slow_tau_us`), and at 1.8 and
+1.95 V the release over-drives the core, more so when warm. VREF peaks at up to 1.65 times its final value
+at the sign-off corners and 1.71 times at ss, 1.95 V, 70 C. The wake-up's target of 12 us and the slow
+mode's of 1.5 us are therefore missed by a wide margin, and the 5 us stretch is met at no point.
+`doc/wake.rst` splits each wake-up into its parts. `doc/failures.rst` gives the hand analysis of the slow
+mode, three attempts on the warm release, and seven attempts on the core. The second attempt on the
+release is built in. It removed a race in the start-up that let the pull go at a third of the working
+current when warm. That took the wake-up at ss, 70 C, 1.62 V from 35.8 to 17.7 us and at tt, 70 C, 1.8 V
+from 26.2 to 16.6 us, but lengthened it at 1.95 V when warm (ss, 70 C, from 14.7 to 24.2 us), where the
+early release had offset the over-drive. The worst of the 36 points fell from 35.8 us (split bench, since
+the wake bench's 42 us record had not settled) to 24.2 us. The fifth to seventh attempts on the core drive vn from a follower and remove the slow mode, and the seventh woke within 15.4 us
+over the 20 samples at ss (extracted core, not checked at half the step), but each failed other rows
+(VREF's TC, PSRR, the spread, the follower loop's margin or the start bench), so none is in the macro. The
+IREF spread passes its 20-sample row by less than its own sampling noise, since 100 samples give 2.54%
+(`make spread` at commit 254c877, extracted core).
 
-Over 100 mismatch samples at tt and 1.8 V the macro's start-up let go in every sample. Seventeen samples
-woke later than 12 us and one, at 20.82 us, later than 20 us (`make wake-hundred` at commit 2f8d1d6,
-extracted core, the worst sample checked at half the step).
+Over 100 mismatch samples at tt and 1.8 V the macro's start-up let go in every sample. Thirty-five samples
+woke later than 12 us and one, at 21.71 us, later than 20 us (`make wake-hundred` at commit 766a550,
+extracted core, the worst sample checked at half the step). The start-up's mended reference made the
+typical wake-up slower (11.2 us at tt and 1.8 V against 8.1 us before).
 
 The drawn core passes DRC (Magic's full rules and the kit's KLayout deck) and LVS in
 `signoff/cuarta_core.toml`, whose two planted faults (one Q2 emitter open, Q2 of seven units) are caught.
