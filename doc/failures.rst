@@ -930,3 +930,11 @@ level, and that level is known only to the settled core. A start-up that makes v
 current cannot beat the slow mode either, because under the closed gain loop vn's level for the present I
 moves with vn itself, through I and tap x, with a loop gain near 0.82 (F = 1 / (1 - 0.82), about 5.6).
 The row stays open until the core's slow mode is removed.
+
+The split-bench figures of this entry were read at a 25 ns step and checked at 12.5 ns, which moved none of
+them by more than 0.6%, for the old start-up (commit 6403110) and the new one (commit 766a550). The old
+start-up's 26.2 us at tt, 70 C, 1.8 V, read with the wake bench's 100 ns step, lies within 1.6% of the split
+bench's 26.6 us at 12.5 ns. The worst sample of wake_vref_mismatch (ss, 1.8 V, sample 20) reads 21.75 us at
+the wake bench's 100 ns and 21.76 us at 50 ns (its run folder of the whole run, by hand with signoff's
+start-up file). The figures of the first and third attempts and of the what-if runs were not
+checked at half the step. They rank the variants and are held against no limit.

@@ -71,8 +71,8 @@ working level, reads I from two core units and the net current into g, and repor
 and the top of the PNP-off range, that is the highest I below the working point at which the loop does
 not grow. Part 2 ramps vp past the start-up alone (vpc, g and vn held by sources) and reads I when
 ``pull`` crosses half the supply. The release and re-arm columns come from part 2 at commit 766a550, run
-with part 1 cut to its nominal sweep. The other columns come from the earlier runs of part 1 on the same
-core.
+with part 1 cut to its nominal sweep, and halving part 2's step from 0.5 to 0.25 us moved none of them by
+more than 0.13%. The other columns come from the earlier runs of part 1 on the same core.
 
 .. list-table:: Core currents and start-up levels on the loop with gain (uA)
    :header-rows: 1

@@ -46,7 +46,10 @@ Today's core
 
 These figures come from ``make wake-split`` at commit 766a550. The core is the extracted netlist of its
 layout (parasitics c), and the start-up, trim and power-down blocks are schematics. The split runs at the
-sign-off corners' own temperatures. The wake-up over 0 to 70 C is in the datasheet.
+sign-off corners' own temperatures. The wake-up over 0 to 70 C is in the datasheet. Halving the maximum step
+to 5 ns (the split command of ``make wake-split`` with ``--at maxstep=5n``, commit 766a550) moved no figure of
+the table below by more than 2%, except I's release error at tt and 1.95 V, which is near zero and moved
+from +0.37% to +0.41%.
 
 .. list-table:: The wake-up's parts, 4 uA range, code 16 (times from EN)
    :header-rows: 1
