@@ -5,6 +5,17 @@
 XR a b vss sky130_fd_pr__res_high_po w=0.35 l=100
 .ends
 
+.subckt cuarta_startup_string2 a b vss
+X1 a n1 vss cuarta_startup_segment
+X2 n1 b vss cuarta_startup_segment
+.ends
+
+.subckt cuarta_startup_string3 a b vss
+X1 a n1 vss cuarta_startup_segment
+X2 n1 n2 vss cuarta_startup_segment
+X3 n2 b vss cuarta_startup_segment
+.ends
+
 .subckt cuarta_startup_string4 a b vss
 X1 a n1 vss cuarta_startup_segment
 X2 n1 n2 vss cuarta_startup_segment
@@ -21,12 +32,18 @@ X4 n3 b vss cuarta_startup_string4
 
 * copy of the core's PMOS unit (cuarta_core_selfcascode, W 4 L 16 under W 16 L 2) at half its W/L, carries I/4
 * When the unit changes, this copy and the sense copy must follow it.
-* Two L 8 in series for the L 16, so that the cell keeps its device count and the blocks after it in the
-* netlist keep their mismatch draws.
+* Its L 16 is two L 8 in series.
 .subckt cuarta_startup_quarter d g s
 XA1 m1 g s s sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XA2 m g m1 s sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB d g m s sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends
+
+* the same unit at an eighth of its W/L, carries I/16
+.subckt cuarta_startup_sixteenth d g s
+XA1 m1 g s s sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA2 m g m1 s sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB d g m s sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
 
 .subckt cuarta_startup VDD VSS en vp vpc vpf g vn
@@ -96,12 +113,34 @@ XMGEN gmid en VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 XSFP vpf pull_b vp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSFN vpf pull vp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vn: the tap gates take microseconds to charge from the x copy alone, so a limited current
-* brings them up while the pull is on
+* vn: brought up by a follower F from a replica of its working level, so that the pre-charge stops by
+* itself where vn belongs at any supply. A current from VDD, as before, ran vn 85 mV past its level at
+* 1.95 V and left it 60 mV short at 1.62 V (design failure notes).
+* Replica: RD, an nfet_01v8 at about MN1's current density, stands on xt, the tap's share of a PNP's VEB
+* (41 segments tapped at 10, as x is R3 / (R2 + R3) = 0.244 of its branch), and FD, F's twin, on RD.
+* Both copies follow vp, so the level rises with I while the pull holds and is close to vn's level when
+* the cell lets go.
+XLS lsup pull_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLX ex vp lsup cuarta_startup_quarter
+XQX VSS VSS ex sky130_fd_pr__pnp_05v5_W3p40L3p40
+XLT1 ex t1 VSS cuarta_startup_string16
+XLT2 t1 t2 VSS cuarta_startup_string4
+XLT3 t2 t3 VSS cuarta_startup_string4
+XLT4 t3 t4 VSS cuarta_startup_string4
+XLT5 t4 xt VSS cuarta_startup_string3
+XLB1 xt b1 VSS cuarta_startup_string4
+XLB2 b1 b2 VSS cuarta_startup_string4
+XLB3 b2 VSS VSS cuarta_startup_string2
+* I/16 through FD and RD into xt: the 0.1 uA it adds to xt (about 760 kohm) is part of the level
+XLR rt vp lsup cuarta_startup_sixteenth
+XFD rt rt rn VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 4.5 sets the level: narrower put vn higher and over-drove the core at 1.95 V when cold, wider left
+* vn short at 1.62 V when warm. L 1 keeps its gate small, so the level keeps up with I.
+XRD rn rn xt VSS sky130_fd_pr__nfet_01v8 w=4.5 l=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
+* F's drain is switched from VDD on EN and on the pull
 XVNE vne enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XVN1 vn1 pull_b vne VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XVN2 vn2 pull_b vn1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XVN3 vn pull_b vn2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFS fdr pull_b vne VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF fdr rt vn VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * estimated wire loads
 CWG gate VSS 5f
@@ -111,4 +150,7 @@ CWB pullbuf VSS 10f
 CWD degen VSS 5f
 CWH hyst VSS 10f
 CWR grep VSS 5f
+CWT rt VSS 5f
+CWN rn VSS 5f
+CWX xt VSS 10f
 .ends
