@@ -100,9 +100,10 @@ nominal. Scaled from these runs, that puts the low- and high-resistance crossing
 span on each side. The crossings were not run again after that change.
 
 The wake bench was later given a 100 ns step and a relative tolerance of 1e-5, since its old 50 ns step at
-the default tolerance read some wake-ups several microseconds low. With the start-up's reference branch of
-commit 766a550 (``signoff sim doc/crossings/crossings.toml wake`` at that commit, extracted core), VREF
-within 1% takes 17.7, 7.3, 23.2 and 19.3 us and IREF within 2% 14.5, 7.8, 18.8 and 15.7 us at ff hot with
-low supply, ss cold with low resistors, ff hot with high resistors and ss cold with high supply, and
-halving the step moves none by more than 0.6%. VREF peaks at 1.64 times its final value at ss cold with
-high supply and 1.04 at ss cold with low resistors. The ff case with high resistors stays open at 23.2 us.
+the default tolerance read some wake-ups several microseconds low. With the start-up of commit fc75a6e,
+whose vn pre-charge is a follower from a replica of vn's level (``signoff sim doc/crossings/crossings.toml
+wake`` at that commit, extracted core), VREF within 1% takes 16.6, 15.7, 18.0 and 17.8 us and IREF within
+2% 13.4, 13.2, 13.4 and 14.1 us at ff hot with low supply, ss cold with low resistors, ff hot with high
+resistors and ss cold with high supply. Halving the step moved the ff case with high resistors and the ss
+case with high supply by 0.02% at most, and the other two were not run at half the step. VREF peaks at 1.12
+times its final value at ss cold with high supply and at 1.00 at the other three.

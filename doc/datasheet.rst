@@ -4,8 +4,8 @@ cuarta-ref datasheet
 cuarta-ref is a voltage and current reference for SKY130 sensor chips that sleep between samples. One
 opamp-less bandgap core gives a reference voltage VREF near 0.91 V and, through a five-bit trim array, a
 reference current IREF of 1 uA or 4 uA. With EN low the macro draws a few nA. After EN rises, both outputs
-are within their bands in 20 us or less at every sign-off corner and supply. When warm the wake-up of VREF
-fails 20 us at tt and 1.95 V and at ss at 1.8 and 1.95 V, by up to 4.2 us (below).
+are within their bands in 20 us or less at every corner, supply and temperature, and after a short sleep
+too. Over mismatch at the slow corner one sample of 20 takes 20.07 us (below).
 
 How it works
 ------------
@@ -92,15 +92,18 @@ load other than the diode.
 Electrical characteristics
 --------------------------
 
-The figures come from one whole sign-off run, ``signoff run signoff/cuarta.toml`` of commit 766a550, whose
-circuits are those of this page. The core is simulated from the
+The figures come from one whole sign-off run, ``signoff run signoff/cuarta.toml`` of commit fc75a6e, whose
+circuits are those of this page, except the figures marked model bench and the model row, which come from
+the model bench run on its own at the same commit, because that run's model bench could not import scipy. The core is simulated from the
 extracted netlist of its drawn layout (capacitance only) and the start-up, trim array and power-down block
 from their schematics with estimated wire loads. The sign-off corners are tt (1.8 V, 27 C), ss (1.62 V,
 0 C, high resistors and capacitors) and ff (1.95 V, 70 C, low resistors and capacitors), and the wake-up and
-PSRR are also run at the other supplies, and the wake-up at 0, 27, 50 and 70 C at each corner. The wake-ups are read with a 100 ns step and a relative tolerance
-of 1e-5, at which halving the step moves none by more than 1.42%. Min and max are taken over the three corners, typical is tt.
+PSRR are also run at the other supplies, and the wake-up and the re-wake at 0, 27, 50 and 70 C at each corner. The wake-ups are read with a 100 ns step and a relative tolerance
+of 1e-5, at which halving the step moved none of the 36 points over 0 to 70 C, the sign-off points among
+them, by more than 1.32%, except one IREF figure of a few microseconds that runs along its band's edge, and
+the re-wake at its six worst points by 0.14% at most (design failure notes). Min and max are taken over the three corners, typical is tt.
 Mismatch figures are from 20 fixed-seed samples at tt, and 20 at each corner for the trimmed IREF. Figures
-marked model bench come from the transistor runs that the model bench of the same run makes to fit the
+marked model bench come from the transistor runs that the model bench of the same commit makes to fit the
 model, at the corner's own supply and temperature.
 
 .. list-table::
@@ -129,23 +132,23 @@ model, at the corner's own supply and temperature.
      - 0.8 to 1.2
    * - VREF temperature coefficient
      - box method, 0 to 70 C, untrimmed
-     - 4.4 (ss)
-     - 11.7
-     - 45.6 (ff)
+     - 1.9 (ss)
+     - 12.1
+     - 45.5 (ff)
      - ppm/C
      - 75 (stretch 45)
    * - VREF temperature coefficient, mismatch
      - tt, 20 samples
-     - 4.1
+     - 3.9
      -
-     - 64.1
+     - 63.8
      - ppm/C
      - 75
    * - VREF supply rejection
      - 1 kHz, 1.62 V
      - 43.7 (ff)
-     - 48.6
-     - 48.6
+     - 48.7
+     - 48.7
      - dB
      - at least 40
    * - IREF at code 16, before trim
@@ -156,38 +159,38 @@ model, at the corner's own supply and temperature.
      - %
      - reported
    * - IREF at code 16, mismatch
-     - tt, 4 uA range, 20 samples (sigma over mean 2.43%)
+     - tt, 4 uA range, 20 samples (sigma over mean 2.25%)
      - 3.94
      -
-     - 4.35
+     - 4.33
      - uA
      - sigma 2.5%
    * - IREF error after trim
      - 1.62 to 1.95 V, 0 to 70 C, both ranges
      -
-     - 0.81
+     - 0.80
      - 1.03 (ff)
      - %
      - 5
    * - IREF error after trim, mismatch
      - 20 samples at each corner
-     - 0.54
+     - 0.46
      -
-     - 1.58 (ff)
+     - 1.64 (tt)
      - %
      - 5
    * - IREF temperature coefficient after trim, 1 uA
      - box method over 0, 27 and 70 C only, and IREF peaks between those points
      - 53.5 (tt)
      - 53.5
-     - 66.9 (ff)
+     - 66.8 (ff)
      - ppm/C
      - 150
    * - IREF temperature coefficient after trim, 4 uA
      - box method over 0, 27 and 70 C only, and IREF peaks between those points
      - 55.8 (tt)
      - 55.8
-     - 71.8 (ff)
+     - 71.7 (ff)
      - ppm/C
      - 150
    * - Largest trim step
@@ -199,58 +202,65 @@ model, at the corner's own supply and temperature.
      - 2
    * - EN to VREF within 1%
      - every supply, both ranges
-     - 7.65 (ff, 1.8 V)
-     - 11.2
-     - 19.5 (ss, 1.8 V)
+     - 6.87 (tt, 1.62 V)
+     - 13.0
+     - 18.0 (ss, 1.8 V)
      - us
      - 20 (stretch 5)
    * - EN to IREF within 2%
      - every supply, both ranges
-     - 5.54 (ff, 1.8 V)
-     - 7.89
-     - 15.9 (tt, 1.62 V)
+     - 7.80 (tt, 1.62 V)
+     - 9.65
+     - 14.4 (ss, 1.8 V)
      - us
      - 20 (stretch 5)
    * - EN to VREF within 1%, 0 to 70 C
      - every supply at 0, 27, 50 and 70 C, both ranges
-     - 5.06 (ff, 1.8 V, 50 C)
+     - 4.66 (tt, 1.95 V, 50 C)
      -
-     - 24.2 (ss, 1.95 V, 70 C)
+     - 18.0 (ss, 1.8 V, 0 C)
      - us
-     - 20 (open)
+     - 20
    * - EN to IREF within 2%, 0 to 70 C
      - every supply at 0, 27, 50 and 70 C, both ranges
-     - 5.54 (ff, 1.8 V, 70 C)
+     - 4.83 (tt, 1.95 V, 50 C)
      -
-     - 20.0 (ss, 1.95 V, 70 C)
+     - 14.4 (ss, 1.8 V, 0 C)
      - us
      - 20
    * - EN to VREF within 1%, mismatch
      - ss, every supply, 20 samples
-     - 6.82 (1.62 V)
+     - 9.42 (1.62 V)
      -
-     - 21.7 (1.8 V)
+     - 20.07 (1.8 V)
      - us
      - 20 (open)
    * - EN to IREF within 2%, mismatch
      - ss, every supply, 20 samples
-     - 8.05 (1.62 V)
+     - 8.66 (1.62 V)
      -
-     - 18.2 (1.8 V)
+     - 16.5 (1.8 V)
      - us
      - 20
    * - VREF's peak during the wake-up
      - every supply, over its final value
      - 1.00 (1.62 V)
-     - 1.11
-     - 1.65 (ss, 1.95 V)
+     - 1.12
+     - 1.13 (ss, 1.8 V)
      -
      - 1.10 (open)
    * - Wake-up after EN low for 0.3 to 10 us
      - every supply, both outputs and ranges
-     - 5.39 (ff, 1.8 V)
+     - 4.12 (ff, 1.95 V)
      - 14.3
-     - 20.0 (tt, 1.62 V)
+     - 19.0 (ss, 1.95 V)
+     - us
+     - 20
+   * - Wake-up after EN low for 0.3 to 10 us, 0 to 70 C
+     - every supply at 0, 27, 50 and 70 C, both outputs and ranges
+     - 4.12 (ff, 1.95 V, 70 C)
+     -
+     - 19.0 (ss, 1.95 V, 0 C)
      - us
      - 20
    * - Supply current less IREF, 4 uA range
@@ -270,8 +280,8 @@ model, at the corner's own supply and temperature.
    * - Supply current in power-down
      - EN low
      - 0.33 (ss, model bench)
-     - 0.37 (model bench)
-     - 2.74 (ff)
+     - 0.38 (model bench)
+     - 2.82 (ff)
      - nA
      - 200 at ff
    * - VREF after every start-up case
@@ -304,23 +314,23 @@ model, at the corner's own supply and temperature.
      - at least 10
    * - Core loop phase margin
      - unwrapped, at the unity crossing
-     - 73.3 (ss)
-     - 73.9
-     - 74.5 (ff)
+     - 73.2 (ss)
+     - 73.8
+     - 74.4 (ff)
      - deg
      - at least 45
    * - Ringing after a current kick into vp
      - outputs loaded
      -
-     - 0.0008
-     - 0.0010 (ss)
+     - 0.0001
+     - 0.0003 (ss)
      - %
      - 20
    * - Slow mode after the same kick
      - time constant of VREF's tail
-     - 4.67 (ff)
-     - 4.75
-     - 4.85 (ss)
+     - 4.62 (ff)
+     - 4.70
+     - 4.80 (ss)
      - us
      - target 1.5 (missed)
    * - Model against transistors on IREF
@@ -332,12 +342,12 @@ model, at the corner's own supply and temperature.
      - 2
 
 The wake-up depends on the supply and the temperature more than on the corner. After the start-up lets go,
-the core reaches its working point along a slow mode of its NMOS gate line vn, with a time constant of 4.7
-to 4.9 us, from below at 1.62 V and from above after an overshoot at the higher supplies. The overshoot
-grows with temperature. Where the release leaves the core close to its working point (tt and ff at 1.8 V)
-both outputs are in their bands within 5 to 17 us, and elsewhere the tail of the slow mode sets up to 24.2
-us. VREF misses 20 us at seven of the 36 points of the table below, and IREF meets it at every point, at
-ss, 1.95 V and 70 C by 5 ns (20.005 us at half the step), so that point has no margin.
+the core reaches its working point along a slow mode of its NMOS gate line vn, with a time constant of 4.6
+to 4.8 us, from below at 1.62 V and when warm, and from above after an overshoot at 1.8 and 1.95 V when
+cold. While the pull holds, the start-up charges vn with a follower from a replica of its working level,
+so vn is close to its level when the pull lets go at any supply. What is left is the gain node's state at
+the release, which follows the supply. Both outputs are in their bands within 4.7 to 18.0 us at the 36
+points of the table below, and IREF within 14.4 us.
 
 .. list-table:: Wake-up in us, VREF within 1% / IREF within 2% (both ranges alike within 0.05 us)
    :header-rows: 1
@@ -348,62 +358,63 @@ ss, 1.95 V and 70 C by 5 ns (20.005 us at half the step), so that point has no m
      - 50 C
      - 70 C
    * - tt, 1.62 V
-     - 15.7 / 12.5
-     - 19.3 / 15.9
-     - 19.5 / 15.9
-     - 19.6 / 15.8
+     - 11.3 / 8.4
+     - 6.9 / 7.8
+     - 12.7 / 8.3
+     - 17.5 / 13.7
    * - tt, 1.8 V
-     - 8.1 / 6.8
-     - 11.2 / 7.9
-     - 14.7 / 11.2
-     - 16.6 / 12.8
+     - 12.9 / 9.9
+     - 13.0 / 9.6
+     - 8.1 / 6.3
+     - 13.3 / 9.8
    * - tt, 1.95 V
-     - 16.0 / 12.9
-     - 18.1 / 14.8
-     - 19.4 / 15.9
-     - 20.5 / 16.8
+     - 14.6 / 11.5
+     - 14.0 / 10.7
+     - 4.7 / 4.8
+     - 13.1 / 9.6
    * - ss, 1.62 V
-     - 8.2 / 9.7
-     - 12.2 / 10.1
-     - 15.2 / 11.5
-     - 17.7 / 13.2
+     - 12.5 / 9.6
+     - 9.4 / 9.4
+     - 10.0 / 9.5
+     - 18.0 / 13.6
    * - ss, 1.8 V
-     - 19.5 / 15.9
-     - 20.1 / 16.2
-     - 21.3 / 17.2
-     - 22.6 / 18.4
+     - 18.0 / 14.4
+     - 17.3 / 13.4
+     - 12.8 / 9.5
+     - 13.0 / 8.6
    * - ss, 1.95 V
-     - 19.3 / 15.7
-     - 21.1 / 17.3
-     - 22.8 / 18.8
-     - 24.2 / 20.0
+     - 17.8 / 14.1
+     - 17.0 / 13.1
+     - 11.9 / 8.7
+     - 13.9 / 8.6
    * - ff, 1.62 V
-     - 16.9 / 14.3
-     - 17.2 / 14.4
-     - 17.2 / 14.2
-     - 17.7 / 14.5
+     - 12.2 / 9.5
+     - 11.9 / 9.2
+     - 13.8 / 10.7
+     - 16.6 / 13.4
    * - ff, 1.8 V
-     - 15.3 / 12.7
-     - 10.6 / 8.0
-     - 5.1 / 5.6
-     - 7.6 / 5.6
+     - 9.3 / 6.7
+     - 9.8 / 7.2
+     - 5.3 / 5.7
+     - 13.0 / 9.8
    * - ff, 1.95 V
-     - 10.4 / 7.8
-     - 13.6 / 10.9
-     - 15.0 / 12.1
-     - 15.9 / 12.8
+     - 12.2 / 9.6
+     - 11.3 / 8.6
+     - 6.4 / 5.0
+     - 11.8 / 8.8
 
 The sign-off corners are tt at 27 C, ss at 0 C and ff at 70 C. Over the 20 mismatch samples at ss the VREF
-wake-up reaches 21.7 us at 1.8 V, above the 20 us limit, which is open in ``signoff/pending``. Note that
-VREF overshoots during the wake-up at 1.8 V and above. At ss, 0 C and 1.95 V it peaks at 1.65 times its
-final value (about 1.50 V), at 70 C there at 1.71 times, and at tt and ff at 1.8 V at 1.11 and 1.12 times. A
-circuit that must not see VREF above its settled value should wait for the wake-up time before it uses
-either output. At 1.62 V VREF approaches from below, except for a 0.8% overshoot at ss. After a short sleep
-the macro wakes no faster than after a long one. With EN low for 0.3 to 10 us the wake-up takes up to 20.0
-us at tt and 1.62 V (19.96 us), and 14.3 us at tt and 1.8 V against 11.2 us from a long sleep.
+wake-up reaches 20.07 us at 1.8 V (one sample, in both ranges), above the 20 us limit, which is open in
+``signoff/pending``. Note that VREF overshoots during the wake-up at 1.8 V and above when cold. At the
+sign-off corners it peaks at up to 1.13 times its final value (ss, 1.8 V), and over 0 to 70 C at up to 1.21
+times (ff, 1.95 V, 0 C). A circuit that must not see VREF above its settled value should wait for the
+wake-up time before it uses either output. After a short sleep the macro wakes no faster than after a long
+one. With EN low for 0.3 to 10 us the wake-up takes up to 19.0 us (ss, 1.95 V, 0 C, after 3 us low) at 0 to
+70 C, and 14.3 us at tt and 1.8 V against 13.0 us from a long sleep.
 
-The crossing ff, 70 C, 1.62 V with high resistors and capacitors is not a sign-off corner. There the VREF
-wake-up takes 23.2 us (crossings record at commit 766a550), which is listed as open in ``signoff/pending``. The 5 us stretch is met at no corner and supply.
+The crossings of the ranges are not sign-off corners. At the slowest of them, ff, 70 C, 1.62 V with high
+resistors and capacitors, the VREF wake-up takes 18.0 us (crossings record at commit fc75a6e). The 5 us
+stretch is met at no corner and supply.
 The design failure notes describe cores that drive vn from a follower and remove the slow mode, and their
 start-ups. Each failed other rows (VREF's TC, PSRR, the spread, the follower loop's margin or the start
 bench), so none is part of the macro.

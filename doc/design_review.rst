@@ -5,8 +5,8 @@ The plan of the macro was read by reviewers who had only the requirements and th
 cases by hand and reported faults they could show. The table keeps each finding with its severity, what was
 done about it and the test or run that now covers it. A second reading of the plan later added R1,
 the review of the revised core loop added DR12 to DR16, the review of the drawn core and its wake-up added
-W1 to W11, the review of the six attempts on the wake-up added W12 to W21, and a wake-up run at every
-temperature added T1. Where a covering row is still open, ``signoff/pending`` says so.
+W1 to W11, the review of the six attempts on the wake-up added W12 to W21, and wake-up and re-wake runs at
+every temperature added T1 and T2. Where a covering row is still open, ``signoff/pending`` says so.
 
 .. list-table::
    :header-rows: 1
@@ -293,5 +293,10 @@ temperature added T1. Where a covering row is still open, ``signoff/pending`` sa
    * - T1
      - Warm wake-ups let go early (tt, 70 C, 1.8 V: 26.2 us), because I/4 outran the start-up's I/16 reference.
      - high
-     - Reference copy at I/4 and M2 at W 2. VREF still misses 20 us at seven warm points.
+     - Reference copy at I/4 and M2 at W 2.
      - wake_vref_temperature, wake_iref_temperature
+   * - T2
+     - vn's pre-charge from VDD over-drove the core at 1.95 V and fell short at 1.62 V (24.6 us; re-wakes 21.2 us when warm).
+     - high
+     - vn pre-charged by a follower from a replica of its level.
+     - rewake_temperature, wake_vref_temperature

@@ -938,3 +938,97 @@ bench's 26.6 us at 12.5 ns. The worst sample of wake_vref_mismatch (ss, 1.8 V, s
 the wake bench's 100 ns and 21.76 us at 50 ns (its run folder of the whole run, by hand with signoff's
 start-up file). The figures of the first and third attempts and of the what-if runs were not
 checked at half the step. They rank the variants and are held against no limit.
+
+vn's pre-charge at the supply's ends
+------------------------------------
+
+The start-up of commit 766a550 charged vn, the tap copies' gate line, with a PMOS stack from VDD while the
+pull held. Its current grows with the supply, so the charge it had delivered at the release depended on
+the supply and on how long the pull lasted. At ss, 1.95 V, 70 C the cell let go 2.46 us after EN with vn
+85 mV over its settled level. vn then peaked 117 mV over it, VREF 1.71 times its final value, and VREF
+took 24.6 us to come within 1%, where the race of the older start-up had let go earlier, at 1.91 us, and
+taken 14.7 us. After EN was low for 1 us at tt, 1.62 V, 50 C, the other nodes were still partly charged,
+the cell let go 2.88 us after EN instead of 3.27, and vn stood 62 mV short of its level instead of 52:
+21.2 us instead of 19.6. The locked rewake row runs at each corner's own temperature only, so a re-wake
+row at 0, 27, 50 and 70 C (rewake_temperature) was added first. On the start-up of commit 766a550 it read
+24.33 us at ss, 1.95 V, 70 C, with 64 of its 576 figures over 20 us (``signoff sim signoff/cuarta.toml
+rewake --corner tt,ss,ff --at vdd=1.62,1.8,1.95 --at temp=0,27,50,70 --samples 0``, extracted core).
+
+By hand. While the pull holds, MN1 is a diode from vn to x fed by the x copy (I/4), and vn settles where
+MN1 sinks what reaches it. A current I_ch added from VDD leaves vn about n Vt ln(1 + 4 I_ch / I) above
+the level of the present I, once it has had time, and short of it before. The stack's I_ch goes as
+(VDD - Vtp)^2 with Vtp the PMOS threshold, about 1.8 times from 1.62 to 1.95 V, and the release time falls with the supply, so
+no size of the stack serves both ends. What the cell can know is vn's level itself: x plus MN1's VGS at
+its current density. A source follower charges vn fast while vn is far below its gate's level and stops
+by itself near it, so the pre-charge becomes a level, not a charge. The follower's source sits on vn, a
+local loop of negative sign whose only pole is vn's 6 to 9 pF against the follower's gm. Its gate line must
+keep up with I during the pull, and its copy must keep its headroom at 1.62 V, where the line's top sits
+about 1.3 to 1.5 V above ground.
+
+Three attempts were made, each first in a scratch harness: the extracted core and the blocks from
+signoff's run folders, one wake-up in the 4 uA range and a re-wake after 1 us low, 100 ns step,
+reltol 1e-5, each final value the mean of the last 10 us of a 60 us phase, at the 36 points of 0, 27,
+50 and 70 C, three supplies and three corners, or at a subset of them (not committed; the sign-off
+run of the kept one is below).
+
+1. The level from the present I: an I/4 copy through FD (F's twin) and RD (nfet_01v8 W 6.5 L 2) into
+   seven res_high_po segments, so that I RB / 4 stands for x. The 1.95 V points were mended (ss, 1.95 V,
+   70 C in 10.5 us), but I RB is linear in I while x follows the PNP's log, and I at the release is 32 to
+   38% short at 1.62 V against 19 to 26% at 1.8 and 1.95 V. So the level stood about 30 mV lower at 1.62
+   V, and tt, 1.62 V, 50 C took 21.6 us and ss, 1.62 V, 70 C 25.8 us; raised (RD W 4, eight segments), the
+   misses moved to ss, 1.95 V (21.2 and 22.2 us). Dropped.
+2. The level from VEB over a resistor: an lvt twin of M2 on the start-up's line ``gate`` over 13 segments,
+   mirrored into the same stack, so that the level no longer follows I. vn then reached its working level
+   while I was still at a half of its own, MN2 drew g down through the transmission gate, and the core was
+   over-driven at the release: VREF peaked at 1.62 and took 17.9 us, 20.8 after 1 us low, at tt, 1.8 V,
+   27 C. vn must not lead I during the pull. Dropped.
+3. Kept: the level from a local tap. An I/4 copy feeds a PNP QX and 41 segments tapped at 10 (xt), whose
+   share of VEB follows the PNP's log as x does, and RD on an I/16 copy stands on xt. At the 36 points the
+   harness read 20.3 and 20.9 us at worst with RD at W 3.6 L 2, 18.9 and 19.4 us at W 5.6 L 2, and with the
+   estimated wire loads of the new nodes added 19.1 us at tt, 1.95 V, 70 C, since RD's 100 fF of gate made
+   the level lag I. RD at W 4.5 L 1 (a quarter of the gate) gave 18.1 us for the wake-up and 19.1 us after
+   1 us low at worst, ss, 1.62 V, 70 C and ss, 1.95 V, 0 C.
+
+Variants of the kept attempt, in the same harness: an I/32 copy with the tap at half the resistance left
+F too weak to keep up (vn 60 to 130 mV short, up to 27.9 us), and a tap at 5 of 41 segments with a
+smaller RD, which makes the level's drift over temperature flat, left the 1.95 V points longer (20.4 us
+after 1 us low at ss, 1.95 V, 50 C), because there the core wants vn lower when warm. FD and F as lvt
+devices lowered the top of the stack and so gave the I/16 copy more headroom at 1.62 V: at tt and 0 C vn's
+release error at 1.62 V came within 20 mV of that at 1.95 V instead of 39 mV, but the level rose at every
+point and the cold 1.95 V points got longer (19.9 us after 1 us low at ss, 1.95 V, 27 C, RD W 5.6 L 2). This
+was not tuned further.
+
+The rest of the supply dependence is in the pull, as the review's item on the release (W19) says. While it
+holds, g sits on the MG replica, whose current comes from an L 12 stack with VDD on its gates. What-if
+runs with ideal sources, which no product may contain, on the third attempt with the flat tap: the
+stack's gates held at 1.62 V at every supply gave 17.3 us for the wake-up and 18.2 us after 1 us low at
+worst over the 36 points, with VREF's wake-up peak at 1.08 at most; a fixed replica current of 1.0 or
+1.3 uA at every corner gave 18.7 and 19.3 us at worst at eight points, since the stack's corner and
+temperature dependence helps. Real versions were tried at eight points and dropped: two copies of I/2 on
+vsk beside a weaker stack (the power-down operating point had no solution at ss), and the stack over 200
+or 400 kohm (releases 1 to 3 us later, up to 28.4 us). A ZTC-biased diode stack as the clamp held its
+level within 1% from 0 to 70 C but moved 0.23 V between 1.62 and 1.95 V (DC sweep, by hand), so it was
+not built.
+
+The whole sign-off run of commit fc75a6e (extracted core) meets every wake row but the two already open.
+VREF within 1% takes 18.05 us at worst over the 36 points of wake_vref_temperature (ss, 1.8 V, 0 C), against
+24.2 us before, and IREF within 2% 14.43 us, against 19.995. The re-wake after 0.3 to 10 us low takes
+19.03 us at worst over the 144 cases of rewake_temperature (ss, 1.95 V, 0 C, after 3 us low), against
+24.33 us, and the locked rewake row reads the same 19.03 us, against 19.96. Over the 20 samples at ss the
+VREF wake-up takes 20.07 us at worst (sample 20 at 1.8 V, in both ranges), against 21.75 us and 22 of the
+120 runs before, and VREF peaks at 1.126 times its final value at the nine sign-off points, against 1.645.
+The fix is not free everywhere. Where the old pre-charge happened to suit, the wake-up is now longer: the
+typical one, tt, 1.8 V, 27 C, from 11.2 to 13.0 us, tt, 1.8 V, 0 C from 8.1 to 12.9 us, ss, 1.62 V, 0 C
+from 8.2 to 12.5 us, ff, 1.8 V, 70 C from 7.6 to 13.0 us and ss, 1.62 V, 70 C from 17.7 to 18.0 us. The new stack, its
+divider and copies draw only while the pull holds, and the active supply current read 19.268 uA, as before.
+
+Halving the wake bench's 100 ns step (``signoff sim signoff/cuarta.toml wake --corner tt,ss,ff --at
+vdd=1.62,1.8,1.95 --at temp=0,27,50,70 --at wake_step=50n --samples 0``, commit fc75a6e) moved no figure of
+the 36 points by more than 1.32%, except IREF in the 1 uA range at ff, 1.95 V, 50 C, which read 4.96, 4.86
+and 4.25 us at 100, 50 and 25 ns: there IREF runs along the edge of its 2% band, so its last exit moves
+with small changes of the waveform. That figure is far below the limit, the larger 4 uA figure beside it
+moved 1.3%, and no document quotes it. The re-wake at its six worst points (ss at 1.8 and 1.95 V, 0 and 27
+C, ss and tt at 1.62 V, 70 C) moved by 0.14% at most at 50 ns. The worst mismatch sample (ss, 1.8 V, sample 20) read 20.073 us at 100 ns
+and 20.077 us at 50 ns, and sample 28 of the 100 at tt 20.71 us at both (their run folders, by hand with
+signoff's start-up file). The harness figures of the attempts and the
+what-if runs were not checked at half the step; they rank variants and are held against no limit.

@@ -63,8 +63,9 @@ figure, and ``model.iref_err_pct``, the largest IREF difference, which the row m
 Results
 -------
 
-From the model bench of the whole sign-off run at commit 766a550 (``signoff run signoff/cuarta.toml``),
-on the extracted core and the schematics of the other blocks. Its
+From the model bench at commit fc75a6e (``signoff sim signoff/cuarta.toml model --corner tt,ss,ff``, run
+beside the whole sign-off run of that commit, whose own model bench could not import scipy), on the
+extracted core and the schematics of the other blocks. Its
 wake-ups run with the wake bench's 100 ns step and reltol of 1e-5:
 
 .. list-table:: Model against transistors
@@ -79,21 +80,21 @@ wake-ups run with the wake bench's 100 ns step and reltol of 1e-5:
      - 0.043%
      - 0.028%
    * - VREF, largest difference
-     - 0.008%
+     - 0.009%
      - 0.006%
-     - 0.016%
+     - 0.017%
    * - Largest residual of the trim weights
-     - 0.0004%
-     - 0.0003%
-     - 0.0004%
+     - 0.0005%
+     - 0.0005%
+     - 0.0005%
    * - Wake-up time, largest difference over both outputs, ranges and supplies
-     - 0.03 us
-     - 0.03 us
-     - 0.04 us
+     - 0.02 us
+     - 0.01 us
+     - 0.02 us
    * - Fitted tau_vref and tau_iref at 1.8 V
-     - 2.43 and 2.01 us
-     - 4.23 and 4.06 us
-     - 1.66 and 1.42 us
+     - 2.82 and 2.46 us
+     - 3.92 and 3.68 us
+     - 2.82 and 2.50 us
 
 The trim law is linear in the units to four decimal places, so the code fit is exact to rounding. The
 remaining IREF difference is the part of the temperature and supply dependence that the quadratic in dT
@@ -103,8 +104,8 @@ What the model leaves out
 -------------------------
 
 The model reproduces each output's settling time at the three supplies, not the shape of the wake-up. The
-transistors overshoot at 1.8 V and above (VREF up to 1.65 times its final value at ss and 1.95 V) and
-approach from below at 1.62 V at tt and ff, and the model rises monotonically at every supply. Between the three
+transistors overshoot at 1.8 V and above (VREF up to 1.13 times its final value at ss and 1.8 V) and
+approach from below at 1.62 V, and the model rises monotonically at every supply. Between the three
 supplies the time constant is interpolated by its exponent, which the runs do not check. The supply
 currents have no supply term, and the wake time constants no temperature term, since each corner fixes
 both. The model has no mismatch, no supply rejection beyond the static vref_vdd and iref_vdd terms, no
@@ -197,8 +198,8 @@ grid does not move the trimmed IREF near its 5% limit.
 
 The records were made on the cards of commit 9320f92, whose wake-up time constants were fitted to the
 wake bench's old 50 ns step at the default tolerance, so the slowest wake-up above is that step's figure.
-The wake bench now reads 11.22 and 7.89 us at tt, 19.49 and 15.88 us at ss and 7.65 and 5.56 us at ff (1.8 V,
-run at 766a550). The records were not run again on the new cards. The trim map uses no wake-up figure.
+The wake bench now reads 13.01 and 9.65 us at tt, 18.05 and 14.43 us at ss and 12.98 and 9.78 us at ff (1.8 V,
+whole sign-off run at fc75a6e). The records were not run again on the new cards. The trim map uses no wake-up figure.
 
 The wake-up is the same in every cycle to 0.001 us, because 50 us with EN low puts the model fully to
 sleep. The average current is the awake current (IREF plus the supply current less IREF) times the duty, plus

@@ -39,8 +39,8 @@ tap imbalance, which took tens of microseconds. While ``pull`` is high the cell 
   stack (about 1.6 uA at tt), so g sits at MG's working level and MG drives vp down through the NMOS
   mirror into MPD;
 - pulls vpc down through a second limited stack, so the cascodes conduct at once;
-- pre-charges vn with a limited PMOS stack (three L 6 um in series), because the taps' gate area takes
-  microseconds to charge from the x copy alone;
+- brings vn up with a source follower whose gate line is a replica of vn's working level, because the
+  taps' gate area takes microseconds to charge from the x copy alone;
 - shorts the 300 kohm filter on the tap copies' gate line, whose large-signal delay of a few
   microseconds would let MN2 drag g away while the copies lag.
 
@@ -49,9 +49,17 @@ The two limited NMOS stacks (vpc's and the replica's, 30 um2 of L 12 gate) take 
 moves the release about 70 ns earlier and leaves vn about 15 mV lower when it comes, which took the worst
 VREF wake-up of the sign-off corners from 20.2 to 19.3 us (``doc/failures.rst``).
 
-The pre-charge of vn is a compromise. It is a current from VDD, so it is strongest at 1.95 V, where vn
-overshoots a little, and weakest at 1.62 V. A follower from vc and a booster copy of I were tried in its
-place and gave longer wake-ups (``doc/failures.rst``).
+vn's level is x plus MN1's VGS at its current density. The replica builds the same sum from copies of
+I: an I/4 copy feeds a pnp_05v5 unit QX and a res_high_po divider of 41 segments tapped at 10 (``xt``,
+the tap's share of VEB, as x is of its branch), and an I/16 copy runs down through FD, the follower's
+twin, and RD, an nfet_01v8 of W 4.5 L 1, into ``xt``. The follower F, W 2 L 1 like FD, has
+its gate on the top of that stack, its source on vn and its drain on VDD through switches on EN and on
+the pull. While vn is far below the replica's level F conducts strongly, and near the
+level F's current falls away, so the pre-charge stops where vn belongs at any supply instead of after a
+time. The copies follow vp, so the level rises with I while the pull holds and vn does not lead I, which
+would let MN2 drag g away from the MG replica. Both copies and the follower are switched off with the
+pull. The PMOS current from VDD that this replaced ran vn 85 mV past its level at 1.95 V and left it 60
+mV short at 1.62 V (``doc/failures.rst``).
 
 The release level is VEB/RS scaled by the copy ratio. The core's PNP-off range ends where the string
 voltage reaches a PNP's VEB, and its working current is VEB plus a PTAT term over the same resistor type.
@@ -72,7 +80,8 @@ and the top of the PNP-off range, that is the highest I below the working point 
 not grow. Part 2 ramps vp past the start-up alone (vpc, g and vn held by sources) and reads I when
 ``pull`` crosses half the supply. The release and re-arm columns come from part 2 at commit 766a550, run
 with part 1 cut to its nominal sweep, and halving part 2's step from 0.5 to 0.25 us moved none of them by
-more than 0.13%. The other columns come from the earlier runs of part 1 on the same core.
+more than 0.13%. The other columns come from the earlier runs of part 1 on the same core. The comparison
+branch was not changed afterwards, and part 2 was not run again on the present start-up.
 
 .. list-table:: Core currents and start-up levels on the loop with gain (uA)
    :header-rows: 1
@@ -128,15 +137,15 @@ It finds MN2's fingers and y's R3 chain in the netlist that signoff simulates, s
 core, and feeds MN2's gate through a 0.2 mV source and the chain's bottom through a source that adds 0.2%
 of the chain's drop. It then starts the macro from EN with no initial state and from core currents of 0.1,
 0.3, 0.5 and 0.6 uA with the start-up released, and 0.3 uA engaged. In the whole sign-off run at commit
-766a550 (``signoff run signoff/cuarta.toml``, extracted core) every case at tt, ss and ff ended with the
+fc75a6e (``signoff run signoff/cuarta.toml``, extracted core) every case at tt, ss and ff ended with the
 start-up released and VREF at 0.892 to 0.906 V, the lowest with MN2 weaker. The row
 startup_forced_mismatch holds it to 0.8 to 1.2 V.
 
 The wake-up itself is measured by the ``wake`` bench. With the start-up above, VREF is within 1% of its
-settled value 7.6 to 19.5 us after EN at the three sign-off corners and supplies, and 5.1 to 24.2 us at
-0 to 70 C (whole sign-off run at commit 766a550, extracted core; the figures are in the README and the
-datasheet). The review case of part 3 was run before the buffer on ``pullbuf`` and the present reference
-branch were added, and was not repeated. The ``forced`` bench above covers it in sign-off.
+settled value 6.9 to 18.0 us after EN at the three sign-off corners and supplies, and 4.7 to 18.0 us at
+0 to 70 C (whole sign-off run at commit fc75a6e, extracted core; the figures are in the README and the
+datasheet). The review case of part 3 was run before the buffer on ``pullbuf``, the present reference
+branch and the follower pre-charge of vn were added, and was not repeated. The ``forced`` bench above covers it in sign-off.
 
 Power-down block
 ----------------

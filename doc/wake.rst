@@ -44,12 +44,12 @@ table`` on both run folders. It fails when a figure is missing at any point.
 Today's core
 ------------
 
-These figures come from ``make wake-split`` at commit 766a550. The core is the extracted netlist of its
+These figures come from ``make wake-split`` at commit fc75a6e. The core is the extracted netlist of its
 layout (parasitics c), and the start-up, trim and power-down blocks are schematics. The split runs at the
 sign-off corners' own temperatures. The wake-up over 0 to 70 C is in the datasheet. Halving the maximum step
-to 5 ns (the split command of ``make wake-split`` with ``--at maxstep=5n``, commit 766a550) moved no figure of
-the table below by more than 2%, except I's release error at tt and 1.95 V, which is near zero and moved
-from +0.37% to +0.41%.
+to 5 ns (the split command of ``make wake-split`` with ``--at maxstep=5n``, commit fc75a6e) moved no figure of
+the table below by more than 0.4%, except vn's release error where it is near zero: at ss and 1.95 V from
++0.02% to +0.05% and at tt and 1.8 V from -0.095% to -0.092%.
 
 .. list-table:: The wake-up's parts, 4 uA range, code 16 (times from EN)
    :header-rows: 1
@@ -66,104 +66,104 @@ from +0.37% to +0.41%.
      - Slow error (%)
      - Estimate (us)
    * - tt, 1.62 V
-     - 3.40
-     - -25.5
-     - -9.1
-     - 1.000
-     - 1.000
-     - 19.32
-     - 15.89
-     - 4.76 / 4.76 / 4.76
-     - -28.7
-     - 19.40
-   * - tt, 1.8 V
-     - 2.31
-     - -12.8
-     - -4.7
-     - 1.114 (3.95)
-     - 1.279 (3.95)
-     - 11.26
-     - 7.88
-     - 4.80 / 4.80 / 4.80
-     - +6.2
-     - 11.06
-   * - tt, 1.95 V
-     - 1.89
-     - +0.4
-     - +2.1
-     - 1.452 (3.29)
-     - 1.857 (3.23)
-     - 18.18
-     - 14.82
-     - 4.77 / 4.78 / 4.78
-     - +29.9
-     - 18.12
-   * - ss, 1.62 V
-     - 4.71
-     - -4.9
-     - -6.6
-     - 1.009
-     - 1.066 (6.60)
-     - 8.12
-     - 9.71
-     - 5.01 / 4.99 / 4.99
-     - +4.9
-     - 12.64
-   * - ss, 1.8 V
-     - 3.01
-     - +13.2
+     - 3.87
+     - -27.2
+     - -3.4
+     - 1.061 (5.64)
+     - 1.251 (5.47)
+     - 6.85
+     - 7.77
+     - 5.07 / 5.05 / 5.05
      - -2.3
-     - 1.305 (4.50)
-     - 1.642 (4.45)
-     - 19.61
-     - 15.94
-     - 4.89 / 4.90 / 4.90
-     - +29.1
-     - 19.49
-   * - ss, 1.95 V
-     - 2.27
-     - +30.1
-     - +3.4
-     - 1.645 (3.60)
-     - 2.382 (3.48)
-     - 19.42
-     - 15.81
-     - 4.88 / 4.90 / 4.90
-     - +31.4
-     - 19.08
-   * - ff, 1.62 V
-     - 2.76
-     - -43.5
-     - -5.7
-     - 1.000
-     - 1.008
-     - 17.70
-     - 14.50
-     - 4.69 / 4.69 / 4.69
-     - -24.5
-     - 17.76
-   * - ff, 1.8 V
-     - 2.01
-     - -34.0
-     - -2.2
-     - 1.122 (3.74)
-     - 1.284 (3.69)
-     - 7.62
-     - 5.50
-     - 4.67 / 4.72 / 4.72
-     - +2.1
+     - 8.18
+   * - tt, 1.8 V
+     - 2.49
+     - -26.6
+     - -0.1
+     - 1.118 (4.32)
+     - 1.309 (4.20)
+     - 13.04
+     - 9.69
+     - 4.65 / 4.64 / 4.64
+     - +9.7
+     - 13.06
+   * - tt, 1.95 V
+     - 1.98
+     - -17.7
+     - -1.3
+     - 1.085 (3.93)
+     - 1.223 (3.78)
+     - 13.99
+     - 10.65
+     - 4.67 / 4.66 / 4.66
+     - +13.3
+     - 14.05
+   * - ss, 1.62 V
      - 5.40
+     - -21.7
+     - -3.5
+     - 1.000
+     - 1.045 (7.31)
+     - 12.52
+     - 9.61
+     - 5.00 / 5.08 / 5.09
+     - -3.1
+     - 11.13
+   * - ss, 1.8 V
+     - 3.32
+     - -15.1
+     - +0.7
+     - 1.125 (5.25)
+     - 1.340 (5.06)
+     - 18.11
+     - 14.44
+     - 4.79 / 4.78 / 4.78
+     - +22.1
+     - 18.14
+   * - ss, 1.95 V
+     - 2.41
+     - -6.6
+     - +0.0
+     - 1.115 (4.43)
+     - 1.294 (4.25)
+     - 17.82
+     - 14.15
+     - 4.79 / 4.79 / 4.79
+     - +25.1
+     - 17.85
+   * - ff, 1.62 V
+     - 2.88
+     - -42.6
+     - -4.7
+     - 1.000
+     - 1.067 (4.70)
+     - 16.64
+     - 13.43
+     - 4.79 / 4.80 / 4.80
+     - -17.6
+     - 16.61
+   * - ff, 1.8 V
+     - 2.13
+     - -39.1
+     - -4.1
+     - 1.006
+     - 1.114 (3.94)
+     - 13.00
+     - 9.78
+     - 4.81 / 4.82 / 4.82
+     - -9.5
+     - 12.95
    * - ff, 1.95 V
-     - 1.66
-     - -24.9
-     - +3.8
-     - 1.444 (3.11)
-     - 1.790 (3.06)
-     - 15.96
-     - 12.82
-     - 4.68 / 4.68 / 4.68
-     - +21.0
-     - 15.92
+     - 1.74
+     - -33.7
+     - -4.9
+     - 1.000
+     - 1.085 (3.57)
+     - 11.86
+     - 8.80
+     - 4.82 / 4.83 / 4.83
+     - -8.1
+     - 11.80
 
 .. list-table:: Tail after the 100 nA kick at 1.8 V (us)
    :header-rows: 1
@@ -174,38 +174,38 @@ from +0.37% to +0.41%.
      - vn
      - I
    * - tt
-     - 4.83
-     - 4.81
-     - 4.82
-     - 4.82
+     - 4.74
+     - 4.68
+     - 4.74
+     - 4.77
    * - ss
-     - 4.96
-     - 4.95
-     - 4.96
-     - 4.95
+     - 4.87
+     - 4.83
+     - 4.87
+     - 4.90
    * - ff
-     - 4.72
-     - 4.72
-     - 4.72
-     - 4.71
+     - 4.63
+     - 4.58
+     - 4.63
+     - 4.66
 
 What the runs show
 ------------------
 
-The last part of every wake-up is one exponential. The tails of VREF, IREF and I agree within 0.05 us at
-each point, 4.67 to 5.01 us over the nine points, and the kick gives the same time constant at each corner,
-so the wake-up ends on the small-signal slow mode.
+The last part of every wake-up is one exponential. The tails of VREF, IREF and I agree within 0.09 us at
+each point, 4.64 to 5.09 us over the nine points, and the kick gives about the same time constant at each
+corner (4.63 to 4.87 us for VREF), so the wake-up ends on the small-signal slow mode.
 
-The estimate from the slow error comes within 0.4 us of the settling time at seven of the nine points. At
-ff and 1.8 V the release leaves the slow mode only 2.1%, and the fast loop's ringing and VREF's recovery
-from its 12% peak set the 7.6 us. At ss and 1.62 V VREF peaks at 0.9% over its final value, inside its
-band, so it is within 1% at 8.1 us while the estimate reads 12.6 us.
+The estimate from the slow error comes within 0.06 us of the settling time at seven of the nine points. At
+tt and ss at 1.62 V the slow error is only -2.3% and -3.1%, so the fast parts of the wake-up count: the
+estimate reads 8.2 us against 6.9 at tt and 11.1 us against 12.5 at ss.
 
-I's error at the release does not predict the slow error. At tt and 1.95 V I is 0.4% over at the release
-and vn 2.1% high, but the slow error is +30%. At 1.95 V the slow error is +21 to +31% at every corner
-whether I is 25% short or 30% over, because the overshoot after the release, not the state at the release,
-sets how far the slow mode has to go. At 1.62 V, tt and ff, VREF comes from below with a slow error of -29%
-and -24%.
+The start-up lands vn within 5% of its level at every point (-4.9 to +0.7%), and what is left of the slow
+error follows the supply. At 1.8 and 1.95 V, tt and ss, VREF overshoots after the release (1.09 to 1.13
+times its final value) and the slow error is +10 to +25%, although vn is within 1.3% and I is 7 to 27%
+short, because g leaves the MG replica, whose current grows with the supply, and the fast loop carries I
+past its working value. At ff I is 34 to 43% short at the release and VREF comes from below with a slow
+error of -8 to -18%.
 
 Convergence
 -----------
@@ -233,14 +233,13 @@ supply current is out of its window, and late when its VREF or IREF wake-up in e
 20 us. A sample whose records or figures can't be read fails the target.
 
 On the macro as it stands (extracted core, tt, 1.8 V, wake bench at 100 ns and reltol 1e-5, ``make
-wake-hundred JOBS=7`` at commit 766a550, about 6 minutes on seven cores) no sample held and none was out of
-its working state. Thirty-five woke later than 12 us and one later than 20 us, sample 28, whose VREF took
-21.71 us in the 4 uA range with a peak of 1.112. VREF at the end of the runs lay between 0.863 and 0.970 V.
-Sample 28 run again by hand at a 50 ns step, with signoff's start-up file, read 21.71 us again (0.02%
-apart), and its IREF wake-up moved by 0.07%. The start-up of commit 2f8d1d6, whose release raced its own
-reference, gave 17 samples later than 12 us and sample 28 at 20.82 us. At tt, 27 C and 1.8 V that race let
-go at a lower current (15.5% short, against 12.8% now), which over-drove the core less (the design failure
-notes).
+wake-hundred JOBS=5`` at commit fc75a6e, about 15 minutes on five cores beside other runs) no sample held
+and none was out of its working state. Sixty-seven woke later than 12 us and one later than 20 us, sample
+28, whose VREF took 20.71 us in the 4 uA range with a peak of 1.057. VREF at the end of the runs lay
+between 0.863 and 0.970 V. Sample 28 run again by hand at a 50 ns step, with signoff's start-up file, read
+20.71 us again (0.01% apart), and its IREF wake-up moved by 0.08%. The start-up before the follower
+pre-charge (commit 766a550) gave 35 samples later than 12 us and sample 28 at 21.71 us: the follower
+lengthened the typical wake-up and shortened the worst (the design failure notes).
 
 A core without the slow mode
 ----------------------------

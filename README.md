@@ -50,79 +50,85 @@ stands in for the macro in longer simulations. The core is drawn in Magic from t
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/cuarta.toml` of commit 766a550 (1711 s on 8
+The figures below come from one whole `signoff run signoff/cuarta.toml` of commit fc75a6e (2907 s on 8
 cores), at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C, high resistors and capacitors) and ff (1.95 V,
-70 C, low), with the wake, re-wake, PSRR and start rows also at the other supplies, and the wake-up also at
-0, 27, 50 and 70 C at each corner. The core is the extracted netlist of its drawn layout (capacitance only) and the start-up, trim
-array and power-down block are schematics with estimated wire loads. Each figure is the worst over the
-corners, supplies and, where a row has them, the 20 fixed-seed mismatch samples. None comes from a model,
-except that the model row compares the model with these transistors. The wake benches run with a maximum
-step of 100 ns and a relative tolerance of 1e-5, at which halving the step moves no wake figure by more than
-1.42% (`make wake-step` at commit 766a550, and 0.79% at the 36 points of the temperature rows). The datasheet, `doc/datasheet.rst`, gives the same run's figures with their
-minimum, typical and maximum, and its curves. Open items are listed with their reasons in `signoff/pending`.
+70 C, low), with the wake, re-wake, PSRR and start rows also at the other supplies, and the wake-up and the
+re-wake also at 0, 27, 50 and 70 C at each corner. The model row is the exception: that run's model bench
+could not import scipy on the machine it ran on and measured nothing, so its figure comes from the model
+bench run on its own at the same commit (`signoff sim signoff/cuarta.toml model --corner tt,ss,ff`). The
+core is the extracted netlist of its drawn layout (capacitance only) and the start-up, trim array and
+power-down block are schematics with estimated wire loads. Each figure is the worst over the corners,
+supplies and, where a row has them, the 20 fixed-seed mismatch samples. None comes from a model, except
+that the model row compares the model with these transistors. The wake benches run with a maximum step of
+100 ns and a relative tolerance of 1e-5. Halving the step moved no wake figure of the 36 points of the
+temperature rows, which include the nine sign-off points, by more than 1.32% but one of a few microseconds
+that runs along its band's edge, and the re-wake at its six worst points by 0.14% at most (runs at commit
+fc75a6e listed in `doc/failures.rst`). `make wake-step` was not run to its end at that commit. The datasheet, `doc/datasheet.rst`, gives
+the same run's figures with their minimum, typical and maximum, and its curves. Open items are listed with
+their reasons in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | VREF after wake-up, tt | 0.8 to 1.2 V | 0.909 V | tt | met |
 | IREF error at code 16, tt | 5% | 3.5% | tt | met |
 | VREF after wake-up | 0.8 to 1.2 V | 0.909 to 0.911 V | every corner | met |
-| VREF temperature coefficient, 0 to 70 C | 75 ppm/C (stretch 45) | 45.6 ppm/C | ff | met (stretch missed) |
-| the same, mismatch | 75 ppm/C | 64.1 ppm/C | tt sample 20 | met |
+| VREF temperature coefficient, 0 to 70 C | 75 ppm/C (stretch 45) | 45.5 ppm/C | ff | met (stretch missed) |
+| the same, mismatch | 75 ppm/C | 63.8 ppm/C | tt sample 20 | met |
 | VREF rejection at 1 kHz, 1.62 V | 40 dB | 43.7 dB | ff | met |
-| IREF temperature coefficient after trim, 1 uA, box over 0, 27 and 70 C only (IREF peaks between those points) | 150 ppm/C | 66.9 ppm/C | ff | met |
-| IREF temperature coefficient after trim, 4 uA, box over 0, 27 and 70 C only (IREF peaks between those points) | 150 ppm/C | 71.8 ppm/C | ff | met |
+| IREF temperature coefficient after trim, 1 uA, box over 0, 27 and 70 C only (IREF peaks between those points) | 150 ppm/C | 66.8 ppm/C | ff | met |
+| IREF temperature coefficient after trim, 4 uA, box over 0, 27 and 70 C only (IREF peaks between those points) | 150 ppm/C | 71.7 ppm/C | ff | met |
 | IREF error after trim, supply and temperature | 5% | 1.03% | ff | met |
-| the same, mismatch at tt, ss and ff | 5% | 1.58% | ff sample 10 | met |
+| the same, mismatch at tt, ss and ff | 5% | 1.64% | tt sample 19 | met |
 | IREF error at code 16 before trim (reported) | none | 3.5% (tt) to 20.5% | | reported |
 | Largest trim step | 2% | 1.79% | ff | met |
-| EN to VREF within 1% | 20 us (stretch 5) | 19.5 us | ss, 1.8 V | met (stretch missed) |
-| EN to IREF within 2% | 20 us (stretch 5) | 15.9 us | tt, 1.62 V | met (stretch missed) |
-| EN to VREF within 1%, 20 samples at ss | 20 us | 21.7 us | ss, 1.8 V, sample 20 | missed, open |
-| EN to IREF within 2%, 20 samples at ss | 20 us | 18.2 us | ss, 1.8 V, sample 20 | met |
+| EN to VREF within 1% | 20 us (stretch 5) | 18.0 us | ss, 1.8 V | met (stretch missed) |
+| EN to IREF within 2% | 20 us (stretch 5) | 14.4 us | ss, 1.8 V | met (stretch missed) |
+| EN to VREF within 1%, 20 samples at ss | 20 us | 20.07 us | ss, 1.8 V, sample 20 | missed, open |
+| EN to IREF within 2%, 20 samples at ss | 20 us | 16.5 us | ss, 1.8 V, sample 20 | met |
 | Active supply current less IREF, 4 uA range | 24 uA | 19.3 uA | tt | met |
-| Power-down supply current | 200 nA | 2.7 nA | ff | met |
+| Power-down supply current | 200 nA | 2.8 nA | ff | met |
 | VREF after every start-up case | 0.8 to 1.2 V | 0.909 V | tt | met |
 | the same, mismatch | 0.8 to 1.2 V | 0.863 V | tt sample 20 | met |
-| Ringing after a current kick into vp | 20% | 0.001% | ss | met |
+| Ringing after a current kick into vp | 20% | 0.0003% | ss | met |
 | Model against transistors on IREF | 2% | 0.043% | ss | met |
 | Core loop gain at DC (project row) | at least 10 | 127 | ff | met |
-| Core loop phase margin (project row) | at least 45 deg | 73.3 deg | ss | met |
-| VREF's peak during the wake-up over its final value (project row) | 1.10 | 1.65 | ss, 1.95 V | missed, open |
-| Wake-up after EN was low for 0.3 to 10 us (project row) | 20 us | 20.0 us (19.96) | tt, 1.62 V | met, at the edge |
-| EN to VREF within 1% at 0, 27, 50 and 70 C, every supply (project row) | 20 us | 24.2 us | ss, 1.95 V, 70 C | missed, open |
-| EN to IREF within 2% at 0, 27, 50 and 70 C, every supply (project row) | 20 us | 20.0 us (19.995) | ss, 1.95 V, 70 C | met, at the edge |
-| IREF spread at code 16, sigma over mean (project row) | 2.5% | 2.43% (2.54% over 100 samples) | tt, 20 samples | met, at the edge |
+| Core loop phase margin (project row) | at least 45 deg | 73.2 deg | ss | met |
+| VREF's peak during the wake-up over its final value (project row) | 1.10 | 1.13 | ss, 1.8 V | missed, open |
+| Wake-up after EN was low for 0.3 to 10 us (project row) | 20 us | 19.0 us | ss, 1.95 V | met |
+| the same at 0, 27, 50 and 70 C, every supply (project row) | 20 us | 19.0 us | ss, 1.95 V, 0 C | met |
+| EN to VREF within 1% at 0, 27, 50 and 70 C, every supply (project row) | 20 us | 18.0 us | ss, 1.8 V, 0 C | met |
+| EN to IREF within 2% at 0, 27, 50 and 70 C, every supply (project row) | 20 us | 14.4 us | ss, 1.8 V, 0 C | met |
+| IREF spread at code 16, sigma over mean (project row) | 2.5% | 2.25% (2.54% over 100 samples, earlier start-up) | tt, 20 samples | met |
 | VREF spread after wake-up, sigma over mean (project row) | 2.5% | 2.33% (2.20% over 100) | tt, 20 samples | met |
 | VREF after start-up under the review's forced mismatch (project row) | 0.8 to 1.2 V | 0.892 V | tt | met |
 | VREF TC of the drawn core alone (`signoff/cuarta_core.toml`) | 75 ppm/C | 47.4 ppm/C | ff | met |
 
-The wake-up is where this macro falls short. At the sign-off corners its VREF wake-up ranges from 7.6 us
-(ff, 1.8 V) to 19.5 us (ss, 1.8 V), and over the 20 samples at ss it reaches 21.7 us. The wake-up also
-fails 20 us at tt and ss when warm. Woken at 0, 27, 50 and 70 C at every supply, VREF takes up to 20.5 us
-at tt (1.95 V, 70 C) and 24.2 us at ss (1.95 V, 70 C), and misses 20 us at seven of the 36 points, at tt at
-1.95 V and 70 C and at ss at 1.8 and 1.95 V from 27 C up. IREF meets 20 us at every point, at ss, 1.95 V
-and 70 C by 5 ns (19.995 us, and 20.005 us at half the step), and the re-wake row is met by 37 ns, so
-neither has any margin. After the release the core settles along one slow mode of its tap gate line vn,
-whose time constant after a small kick is 4.7 to 4.9 us (the stab bench's `slow_tau_us`), and at 1.8 and
-1.95 V the release over-drives the core, more so when warm. VREF peaks at up to 1.65 times its final value
-at the sign-off corners and 1.71 times at ss, 1.95 V, 70 C. The wake-up's target of 12 us and the slow
-mode's of 1.5 us are therefore missed by a wide margin, and the 5 us stretch is met at no point.
-`doc/wake.rst` splits each wake-up into its parts. `doc/failures.rst` gives the hand analysis of the slow
-mode, three attempts on the warm release, and seven attempts on the core. The second attempt on the
-release is built in. It removed a race in the start-up that let the pull go at a third of the working
-current when warm. That took the wake-up at ss, 70 C, 1.62 V from 35.8 to 17.7 us and at tt, 70 C, 1.8 V
-from 26.2 to 16.6 us, but lengthened it at 1.95 V when warm (ss, 70 C, from 14.7 to 24.2 us), where the
-early release had offset the over-drive. The worst of the 36 points fell from 35.8 us (split bench, since
-the wake bench's 42 us record had not settled) to 24.2 us. The fifth to seventh attempts on the core drive vn from a follower and remove the slow mode, and the seventh woke within 15.4 us
-over the 20 samples at ss (extracted core, not checked at half the step), but each failed other rows
-(VREF's TC, PSRR, the spread, the follower loop's margin or the start bench), so none is in the macro. The
-IREF spread passes its 20-sample row by less than its own sampling noise, since 100 samples give 2.54%
-(`make spread` at commit 254c877, extracted core).
+The wake-up is where this macro is closest to its limits. At the sign-off corners its VREF wake-up ranges
+from 6.9 us (tt, 1.62 V) to 18.0 us (ss, 1.8 V). Woken at 0, 27, 50 and 70 C at every supply it takes 18.0
+us at worst (ss, 1.8 V, 0 C) and IREF 14.4 us, and after EN was low for 0.3 to 10 us the wake-up takes
+19.0 us at worst (ss, 1.95 V, 0 C) at any of those temperatures. Over the 20 samples at ss one sample takes
+20.07 us at 1.8 V, which misses 20 us and stays open. After the release the core settles along one slow
+mode of its tap gate line vn, whose time constant after a small kick is 4.6 to 4.8 us (the stab bench's
+`slow_tau_us`). At 1.8 and 1.95 V, more so when cold, the release over-drives the core: VREF peaks at up
+to 1.13 times its final value at the sign-off corners and 1.21 times at ff, 1.95 V, 0 C. While the pull
+holds, the gain node sits on a replica of the gain device whose current grows with the supply, and that is
+what is left of the over-drive. The wake-up's target of 12 us and the slow mode's of 1.5 us are missed, and
+the 5 us stretch is met at no point. `doc/wake.rst` splits each wake-up into its parts. `doc/failures.rst`
+gives the hand analysis of the slow mode, the attempts on the start-up's release and on vn's pre-charge,
+and seven attempts on the core. The start-up now charges vn with a source follower from a replica of vn's
+working level, which stops by itself where vn belongs at any supply. That took the worst wake-up over 0
+to 70 C from 24.2 to 18.0 us and the worst re-wake from 24.3 to 19.0 us, but lengthened the typical one
+(tt, 1.8 V) from 11.2 to 13.0 us. The fifth to seventh attempts on the core drive vn from a follower and
+remove the slow mode, and the seventh woke within 15.4 us over the 20 samples at ss (extracted core, not
+checked at half the step), but each failed other rows (VREF's TC, PSRR, the spread, the follower loop's
+margin or the start bench), so none is in the macro. The IREF spread reads 2.25% over its 20 samples, and
+100 samples gave 2.54% on an earlier start-up (`make spread` at commit 254c877, extracted core), above the
+2.5% target.
 
-Over 100 mismatch samples at tt and 1.8 V the macro's start-up let go in every sample. Thirty-five samples
-woke later than 12 us and one, at 21.71 us, later than 20 us (`make wake-hundred` at commit 766a550,
-extracted core, the worst sample checked at half the step). The start-up's mended reference made the
-typical wake-up slower (11.2 us at tt and 1.8 V against 8.1 us before).
+Over 100 mismatch samples at tt and 1.8 V the macro's start-up let go in every sample. Sixty-seven samples
+woke later than 12 us and one, sample 28 at 20.71 us, later than 20 us (`make wake-hundred` at commit
+fc75a6e, extracted core). On the start-up before the follower pre-charge the same run gave 35 and one
+(21.71 us): the typical wake-up is slower now, and the worst is shorter.
 
 The drawn core passes DRC (Magic's full rules and the kit's KLayout deck) and LVS in
 `signoff/cuarta_core.toml`, whose two planted faults (one Q2 emitter open, Q2 of seven units) are caught.
